@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ESD tanks tuned at 2.45 GHz move to 2.58 GHz at the cap_cmim bcs corner (0.9 times), turn inductive at 2.40 GHz and cancel the diode reactance, so the loss reaches 1.02 dB against 1.0 dB.
+     - high
+     - LT of 6 to 6.5 nH, tank tuned near 2.30 GHz at tt so it stays capacitive in band at every corner.
+     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz. The planted fault with CT sized for 2.45 GHz is not built yet.
+   * - R2
+     - Gain counted against the EMF with Ld alone as the load gives near 30 dB against the available voltage, which a tanh output model turns into an IIP3 of -17 to -20 dBm against -12 dBm.
+     - high
+     - Gain is always against half the EMF. RL (rppd) across Ld near 150 ohm sets about 17 dB.
+     - gain row (rf.gain_db) at every corner, gain_mismatch over 16 seeds. The iip3 row and the transistor two-tone come with the model.
+   * - R3
+     - The NF budget left out RL, the 358/290 rise of every resistor at 85 C and the real loss of the LCD network. At 3 mA ff_hot reaches 3.8 to 4.2 dB.
+     - high
+     - M1 near 5 mA, Gm_eff near 25 mS, budget of 2.4 dB at tt and 3.3 dB worst.
+     - nf row (rf.nf_db) at every corner.
+   * - R4
+     - The zap deck has no supply, so a row that does not give its reason stops at every corner because the deck never uses the corner's vdd.
+     - high
+     - The locked pad_peak row states that VDD floats.
+     - pad_peak row runs and prints at every corner in CI.
+   * - R5
+     - Gate overlap (0.5 fF/um) outweighs the drain junction (0.22 fF/um) of a gate-tied device, and only the junction carries ESD current. Junction margin at ff_cold was near 1 %.
+     - medium
+     - The row counts drain junctions only. Long drain diffusions, and GN and GP pins so the bench drives each gate with its drain's AC voltage.
+     - diode_cap row (esd.diode_cap_ff) at every corner, with pad_cap_ff printed beside it.
+   * - R6
+     - A tone that starts 200 ns after the ramp arrives before the gate bias settles through RB (CB + Cgs), so the gain reads low.
+     - medium
+     - EN at 2 us, tone from 3.5 us, measured over 100 cycles.
+     - function_tt and function rows, with ton_ns printed at every corner.
+   * - R7
+     - The clamp's RC trigger spreads 2.7 to 1 over the corners. Near 1 us it turns the clamp on during a 1 us supply ramp at ss_cold. Too short, it releases inside the 100 ns pulse at ff_hot.
+     - medium
+     - Trigger near 250 ns at tt, inverter switching near 0.65 VDD.
+     - zap bench prints clamp_ma near the end of the pulse, function bench prints ramp_clamp_ma, both at every corner.
+   * - R8
+     - The kit's junction model is lossless, so the conventional double diode costs about 0.3 dB of mismatch and no NF while the LCD costs 0.3 to 0.5 dB of both.
+     - medium
+     - The LCD loss is carried in the NF budget. The datasheet states that its gain here is the isolation of the pad susceptance.
+     - esd bench prints il_db and nf_db beside conv_il_db and conv_nf_db. The recorded rf run with esd_conv comes with the datasheet.
+   * - R9
+     - The CI time estimate left out the planted faults and the drawn blocks' configurations.
+     - low
+     - Estimate corrected, faults aimed at short rows.
+     - CI prints each bench's time.
+   * - R10
+     - M1's gate follows about 80 % of the pad through CB during the zap, near 3 V on a thin oxide, and no row covers it.
+     - low
+     - Printed by the zap bench and stated in the datasheet.
+     - zap bench prints gate_stress_v.
+
+Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.
