@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test typical signoff clean
 
 all: netlists
 
@@ -18,8 +18,14 @@ build/netlist/%.spice: design/%.sch design/%.sym
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+test:
 	$(PYTHON) -m pytest -q tests
+
+BENCHES := rf esd zap power function stability
+
+# one run of each bench at the typical corner, figures in build/signoff/lerret.sim.*/
+typical: netlists
+	for bench in $(BENCHES); do signoff sim signoff/lerret.toml $$bench --corner tt || exit 1; done
 
 signoff: netlists
 	signoff run signoff/lerret.toml

@@ -1,0 +1,21 @@
+from .band import in_band, worst
+from .errors import MeasureError
+from .rf import db10, db20, gain_db, mu, noise_figure_db, reflection, two_port
+from .tone import tone_amplitude
+from .wrdata import Table, read_wrdata
+
+__all__ = [
+    "MeasureError",
+    "Table",
+    "read_wrdata",
+    "db10",
+    "db20",
+    "gain_db",
+    "reflection",
+    "noise_figure_db",
+    "two_port",
+    "mu",
+    "in_band",
+    "worst",
+    "tone_amplitude",
+]
