@@ -27,7 +27,7 @@ Rload out 0 2k
 Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 
 .control
-save v(rfin) v(out) v(vdd) v(xdut.gate) i(vsupply) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]
+save v(rf_emf) v(rfin) v(out) v(vdd) v(xdut.gate) i(vsupply) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]
 tran 20p 3.556u 0 0.1n
 
 * RAMP
@@ -43,6 +43,8 @@ let ton_ns = (gate_ready - 2u) * 1e9
 print ton_ns
 
 * TONE
-wrdata function_out.txt v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata function_out.txt v(out) v(rf_emf)
 .endc
 .end

@@ -28,6 +28,8 @@ Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 
 .control
 save v(rfin) v(out_port)
+set wr_singlescale
+set wr_vecnames
 ac dec 40 0.1g 10g
 wrdata port1_fed.txt v(rfin) v(out_port)
 alter V1 ac = 0

@@ -1,0 +1,31 @@
+import os
+import sys
+from pathlib import Path
+
+import rfmeas
+
+FREQUENCY = 2.45e9
+TONE_START = 3.5e-6
+CYCLES = 100
+
+# The input match rings for a few ns after the tone starts, so the window opens 15 ns late.
+SETTLE = 15e-9
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    wave = rfmeas.read_wrdata(run / "function_out.txt")
+    start = TONE_START + SETTLE
+
+    output = rfmeas.tone_amplitude(wave.scale, wave["v(out)"], FREQUENCY, start, CYCLES)
+    emf = rfmeas.tone_amplitude(wave.scale, wave["v(rf_emf)"], FREQUENCY, start, CYCLES)
+
+    print(f"gain_db = {rfmeas.gain_db(output, emf):.4f}")
+    print(f"out_mv = {output * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rfmeas.MeasureError, KeyError) as error:
+        sys.exit(f"function_post: {error}")

@@ -1,0 +1,33 @@
+lerret-tank 8 V zap from 50 ohm into the pad, VDD floating
+.include ../design/lerret_tank.spice
+
+* ZAP SOURCE
+Vzap zap_emf 0 pulse(0 8 1n 2n 2n 100n 1)
+Rzap zap_emf rfin 50
+
+* UNPOWERED PART
+* VDD has no source: the 1 Gohm only gives the node a DC path, and it starts discharged.
+Rfloat vdd 0 1g
+Ren en 0 1k
+Rtrim0 trim0 0 1k
+Rtrim1 trim1 0 1k
+Riref iref 0 1meg
+Cload out 0 200f
+Rload out 0 2k
+
+Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
+.ic v(vdd)=0
+
+.control
+save v(rfin) v(vdd) v(xdut.gate) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]
+tran 20p 150n 0 0.1n
+
+meas tran pad_peak_v max v(rfin)
+meas tran gate_stress_v max v(xdut.gate)
+* a clamp that releases early shows as a low current at the end of the flat top
+meas tran clamp_end_a find @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids] at=100n
+let clamp_ma = clamp_end_a * 1000
+let clamp_peak_ma = vecmax(@n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]) * 1000
+print clamp_ma clamp_peak_ma
+.endc
+.end
