@@ -57,7 +57,7 @@ let v(port2) = v(conv_port2)
 wrdata conv_ac.txt v(pad) v(port2)
 
 * CAPACITANCES AT 2.44 GHZ
-let omega = 2 * pi * frequency[4]
+let omega = 2 * pi * real(frequency[4])
 let junction_n = -imag(i(vdrain_n)[4]) / omega
 let junction_p = -imag(i(vdrain_p)[4]) / omega
 let diode_cap_ff = (junction_n + junction_p) * 1e15
