@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ESD tanks tuned at 2.45 GHz move to 2.58 GHz at the cap_cmim bcs corner (0.9 times), turn inductive at 2.40 GHz and cancel the diode reactance, so the loss reaches 1.02 dB against 1.0 dB.
      - high
      - LT of 6 to 6.5 nH, tank tuned near 2.30 GHz at tt so it stays capacitive in band at every corner.
-     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz. The planted fault with CT sized for 2.45 GHz is not built yet.
+     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz. With LT at 6.3 nH, CT sized for 2.45 GHz reaches only 0.75 dB at ff_cold, so the planted fault needs rework (doc/notes/planted-tank-fault.rst).
    * - R2
      - Gain counted against the EMF with Ld alone as the load gives near 30 dB against the available voltage, which a tanh output model turns into an IIP3 of -17 to -20 dBm against -12 dBm.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The NF budget left out RL, the 358/290 rise of every resistor at 85 C and the real loss of the LCD network. At 3 mA ff_hot reaches 3.8 to 4.2 dB.
      - high
      - M1 near 5 mA, Gm_eff near 25 mS, budget of 2.4 dB at tt and 3.3 dB worst.
-     - nf row (rf.nf_db) at every corner.
+     - nf row (rf.nf_db) at every corner. The noise of each device is not printed yet.
    * - R4
      - The zap deck has no supply, so a row that does not give its reason stops at every corner because the deck never uses the corner's vdd.
      - high
