@@ -1,7 +1,3 @@
-import os
-import sys
-from pathlib import Path
-
 import rfmeas
 
 FREQUENCY = 2.45e9
@@ -12,20 +8,14 @@ CYCLES = 100
 SETTLE = 15e-9
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
+def measure(run):
     wave = rfmeas.read_wrdata(run / "function_out.txt")
     start = TONE_START + SETTLE
 
     output = rfmeas.tone_amplitude(wave.scale, wave["v(out)"], FREQUENCY, start, CYCLES)
     emf = rfmeas.tone_amplitude(wave.scale, wave["v(rf_emf)"], FREQUENCY, start, CYCLES)
-
-    print(f"gain_db = {rfmeas.gain_db(output, emf):.4f}")
-    print(f"out_mv = {output * 1e3:.4f}")
+    return {"gain_db": rfmeas.gain_db(output, emf), "out_mv": output * 1e3}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rfmeas.MeasureError, KeyError) as error:
-        sys.exit(f"function_post: {error}")
+    rfmeas.run_post(measure, "function_post")

@@ -1,5 +1,6 @@
 from .band import in_band, worst
 from .errors import MeasureError
+from .post import run_folder, run_post
 from .rf import db10, db20, gain_db, mu, noise_figure_db, reflection, two_port
 from .tone import tone_amplitude
 from .wrdata import Table, read_wrdata
@@ -18,4 +19,6 @@ __all__ = [
     "in_band",
     "worst",
     "tone_amplitude",
+    "run_folder",
+    "run_post",
 ]
