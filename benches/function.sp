@@ -1,7 +1,7 @@
 lerret-tank from power-up through enable, 2.45 GHz tone from 50 ohm
 .include ../design/lerret_tank.spice
 
-.param tone_start=3.5u cycles=100 f0=2.45g
+.param tone_start=3.5u f0=2.45g
 * -40 dBm available from 50 ohm is an EMF of 6.325 mV peak
 .param emf=6.3246m
 

@@ -1,5 +1,6 @@
 import rfmeas
 
+# f0 and tone_start of function.sp
 FREQUENCY = 2.45e9
 TONE_START = 3.5e-6
 CYCLES = 100

@@ -1,5 +1,6 @@
 import numpy as np
 
+from .checks import finite, same_length
 from .errors import MeasureError
 
 EDGE_TOLERANCE = 1e-6  # relative; wrdata prints nine digits, so 2.48e9 may read back a few Hz off
@@ -11,14 +12,9 @@ def in_band(freq, low=2.40e9, high=2.48e9):
 
 
 def worst(values, freq, kind):
-    values = np.asarray(values, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if values.size == 0:
-        raise MeasureError("worst: no values (empty band?)")
-    if values.shape != freq.shape:
-        raise MeasureError(f"worst: length mismatch, values {values.shape}, freq {freq.shape}")
-    if np.any(np.isnan(values)) or np.any(np.isnan(freq)):
-        raise MeasureError("worst: NaN in input")
+    values = finite("worst values", values, float)
+    freq = finite("worst freq", freq, float)
+    same_length(values=values, freq=freq)
 
     if kind == "min":
         index = int(np.argmin(values))

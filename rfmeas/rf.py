@@ -3,6 +3,7 @@ import io
 
 import numpy as np
 
+from .checks import finite, increasing, same_length
 from .errors import MeasureError
 
 # skrf prints a matplotlib notice on stdout when imported. Bench figures are
@@ -13,48 +14,20 @@ with contextlib.redirect_stdout(io.StringIO()):
 BOLTZMANN = 1.380649e-23
 
 
-def _finite(name, values, dtype=complex):
-    try:
-        array = np.asarray(values, dtype=dtype)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name}: not numeric") from None
-    if array.size == 0:
-        raise MeasureError(f"{name}: empty")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: holds NaN or inf")
-    return array
-
-
-def _same_length(**arrays):
-    lengths = {name: np.shape(array) for name, array in arrays.items()}
-    if len(set(lengths.values())) > 1:
-        listed = ", ".join(f"{name} {shape}" for name, shape in lengths.items())
-        raise MeasureError(f"length mismatch: {listed}")
-
-
 def _result(array):
     return array.item() if array.ndim == 0 else array
-
-
-def _increasing(name, freq):
-    freq = _finite(name, freq, float)
-    if freq.ndim != 1:
-        raise MeasureError(f"{name}: must be one-dimensional")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError(f"{name}: frequency does not increase")
-    return freq
 
 
 # DECIBELS
 
 def db20(x):
-    magnitude = np.abs(_finite("db20 input", x))
+    magnitude = np.abs(finite("db20 input", x))
     with np.errstate(divide="ignore"):
         return _result(20.0 * np.log10(magnitude))
 
 
 def db10(x):
-    magnitude = np.abs(_finite("db10 input", x))
+    magnitude = np.abs(finite("db10 input", x))
     with np.errstate(divide="ignore"):
         return _result(10.0 * np.log10(magnitude))
 
@@ -63,8 +36,8 @@ def db10(x):
 
 def gain_db(v_out, emf):
     """Gain against the available voltage of a matched source, half its EMF."""
-    v_out = _finite("v_out", v_out)
-    emf = _finite("emf", emf)
+    v_out = finite("v_out", v_out)
+    emf = finite("emf", emf)
     if np.any(emf == 0):
         raise MeasureError("emf: zero")
     return db20(v_out / (np.abs(emf) / 2.0))
@@ -72,8 +45,8 @@ def gain_db(v_out, emf):
 
 def reflection(v_port, emf, z0=50.0):
     """Gamma of a port fed by emf through a resistor equal to z0."""
-    v_port = _finite("v_port", v_port)
-    emf = _finite("emf", emf)
+    v_port = finite("v_port", v_port)
+    emf = finite("emf", emf)
     if np.any(emf == 0):
         raise MeasureError("emf: zero")
     if not z0 > 0:
@@ -83,7 +56,7 @@ def reflection(v_port, emf, z0=50.0):
 
 def noise_figure_db(inoise, rs=50.0, t0=290.0):
     """NF from ngspice inoise_spectrum (V/sqrt(Hz) at the source EMF)."""
-    inoise = _finite("inoise", inoise, float)
+    inoise = finite("inoise", inoise, float)
     if np.any(inoise <= 0):
         raise MeasureError("inoise: non-positive value")
     if not (rs > 0 and t0 > 0):
@@ -95,22 +68,22 @@ def noise_figure_db(inoise, rs=50.0, t0=290.0):
 
 def two_port(freq, v11, v21, v12, v22, emf=1.0, z0=50.0):
     """S-parameters from a port-1-fed run (v11, v21) and a port-2-fed run (v12, v22)."""
-    freq = _increasing("freq", freq)
+    freq = increasing("freq", freq)
     voltages = {
-        name: _finite(name, values)
+        name: finite(name, values)
         for name, values in (("v11", v11), ("v21", v21), ("v12", v12), ("v22", v22))
     }
-    _same_length(freq=freq, **voltages)
+    same_length(freq=freq, **voltages)
     if emf == 0:
         raise MeasureError("emf: zero")
     if not z0 > 0:
         raise MeasureError(f"z0: {z0} is not positive")
 
     s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0] = 2.0 * voltages["v11"] / emf - 1.0
+    s[:, 0, 0] = reflection(voltages["v11"], emf, z0)
     s[:, 1, 0] = 2.0 * voltages["v21"] / emf
     s[:, 0, 1] = 2.0 * voltages["v12"] / emf
-    s[:, 1, 1] = 2.0 * voltages["v22"] / emf - 1.0
+    s[:, 1, 1] = reflection(voltages["v22"], emf, z0)
     frequency = skrf.Frequency.from_f(freq, unit="Hz")
     return skrf.Network(frequency=frequency, s=s, z0=z0)
 

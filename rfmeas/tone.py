@@ -1,5 +1,6 @@
 import numpy as np
 
+from .checks import finite, increasing, same_length
 from .errors import MeasureError
 
 POINTS_PER_CYCLE = 64  # uniform resample
@@ -8,16 +9,11 @@ MINIMUM_POINTS_PER_CYCLE = 4  # simulator points needed inside the window
 
 def tone_amplitude(time, volts, frequency, start, cycles):
     """Peak amplitude of the tone at frequency over whole cycles from start."""
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape:
-        raise MeasureError(f"tone: length mismatch, time {time.shape}, volts {volts.shape}")
+    time = increasing("tone time", time)
+    volts = finite("tone volts", volts, float)
+    same_length(time=time, volts=volts)
     if time.size < 2:
         raise MeasureError("tone: fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise MeasureError("tone: NaN or inf in input")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("tone: time does not increase")
     if not frequency > 0:
         raise MeasureError(f"tone: frequency {frequency} is not positive")
     if int(cycles) != cycles or cycles < 1:

@@ -1,0 +1,31 @@
+import numpy as np
+
+from .errors import MeasureError
+
+
+def finite(name, values, dtype=complex):
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not numeric") from None
+    if array.size == 0:
+        raise MeasureError(f"{name}: no values")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: holds NaN or inf")
+    return array
+
+
+def same_length(**arrays):
+    lengths = {name: np.shape(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) > 1:
+        listed = ", ".join(f"{name} {shape}" for name, shape in lengths.items())
+        raise MeasureError(f"length mismatch: {listed}")
+
+
+def increasing(name, scale):
+    scale = finite(name, scale, float)
+    if scale.ndim != 1:
+        raise MeasureError(f"{name}: must be one-dimensional")
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{name}: does not increase")
+    return scale
