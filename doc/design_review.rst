@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ESD tanks tuned at 2.45 GHz move to 2.58 GHz at the cap_cmim bcs corner (0.9 times), turn inductive at 2.40 GHz and cancel the diode reactance, so the loss reaches 1.02 dB against 1.0 dB.
      - high
      - LT of 6 to 6.5 nH, tank tuned near 2.30 GHz at tt so it stays capacitive in band at every corner.
-     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz. With LT at 6.3 nH, CT sized for 2.45 GHz reaches only 0.75 dB at ff_cold, so the planted fault needs rework (doc/notes/planted-tank-fault.rst).
+     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz. With LT at 6.3 nH, CT sized for 2.45 GHz reaches only 0.75 dB at ff_cold (scratch esd run on the schematic, not kept), so the planted fault needs rework (doc/notes/planted-tank-fault.rst).
    * - R2
      - Gain counted against the EMF with Ld alone as the load gives near 30 dB against the available voltage, which a tanh output model turns into an IIP3 of -17 to -20 dBm against -12 dBm.
      - high

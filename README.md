@@ -60,7 +60,7 @@ All figures below are from the schematic (xschem netlists of the six leaf cells,
 | clamp current during the 1 us supply ramp | function | 0.014 mA | |
 | IIP3 | model | not built yet | at least -12 dBm |
 
-The kit's junction model has no series or substrate resistance, so the conventional double diode costs almost no noise figure here and its loss is close to the LCD network's. What the LCD buys in this kit is the isolation of the pad susceptance. The esd bench at tt prints at most 2.9 mS across the band for the LCD network (pad_b_ms) against 12.1 mS for the conventional diodes (conv_pad_b_ms), which keeps the input match steady over the corners.
+The kit's junction model has no series or substrate resistance, so the conventional double diode costs almost no noise figure here and its loss is close to the LCD network's. What the LCD buys in this kit is the isolation of the pad susceptance. In the same run the esd bench at tt prints, on the schematic, at most 2.9 mS across the band for the LCD network (pad_b_ms) against 12.1 mS for the conventional diodes (conv_pad_b_ms), which keeps the input match steady over the corners.
 
 ## Setup and use
 
