@@ -81,7 +81,7 @@ N 220 100 260 100 {lab=VSS}
 C {lab_pin.sym} 260 100 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MREF1
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -95,10 +95,10 @@ N -220 400 -260 400 {lab=NB}
 C {lab_pin.sym} -260 400 0 0 {name=p19 sig_type=std_logic lab=NB}
 N -180 400 -140 400 {lab=VSS}
 C {lab_pin.sym} -140 400 0 1 {name=p20 sig_type=std_logic lab=VSS}
-T {one finger of M1, always on} -260 475 0 0 0.2 0.2 {}
+T {0.8 um units on the plain model, which shares every DC parameter with M1's RF card} -260 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MREF2
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -114,7 +114,7 @@ N 20 400 60 400 {lab=VSS}
 C {lab_pin.sym} 60 400 0 1 {name=p24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MREF3
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -130,7 +130,7 @@ N 220 400 260 400 {lab=VSS}
 C {lab_pin.sym} 260 400 0 1 {name=p28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MREF4
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -146,7 +146,7 @@ N 420 400 460 400 {lab=VSS}
 C {lab_pin.sym} 460 400 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MREF5
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -162,7 +162,7 @@ N 620 400 660 400 {lab=VSS}
 C {lab_pin.sym} 660 400 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MREF6
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -178,7 +178,7 @@ N 820 400 860 400 {lab=VSS}
 C {lab_pin.sym} 860 400 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MREF7
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1060 400 0 1 {name=p44 sig_type=std_logic lab=VSS}
 T {off at TRIM0 high} 940 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MREF8
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1260 400 0 1 {name=p48 sig_type=std_logic lab=VSS}
 T {off at TRIM1 high} 1140 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MREF9
 l=0.13u
-w=0.5u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -408,7 +408,7 @@ C {lab_pin.sym} 600 60 0 1 {name=p94 sig_type=std_logic lab=VSS}
 T {1.9 pF, NB decoupling} 540 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RB
 w=0.5e-6
-l=3.0e-6
+l=6.0e-6
 model=rhigh
 body=VSS
 b=0
@@ -419,4 +419,4 @@ N 800 -30 800 -60 {lab=NB}
 C {lab_pin.sym} 800 -60 0 1 {name=p95 sig_type=std_logic lab=NB}
 N 800 30 800 60 {lab=BIAS}
 C {lab_pin.sym} 800 60 0 1 {name=p96 sig_type=std_logic lab=BIAS}
-T {10 kohm, gate turn-on near 270 ns} 740 75 0 0 0.2 0.2 {}
+T {20 kohm keeps its noise under 1 % of the output's, gate settles in about 0.5 us} 740 75 0 0 0.2 0.2 {}

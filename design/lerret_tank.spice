@@ -13,9 +13,9 @@ Cpad RFIN VSS 40f
 Xesd RFIN VDD VSS esd_lcd
 Xclamp VDD VSS rail_clamp
 
-Xcore RFIN LGA GATE SRC OUT VDD VSS lna_core
-Xlg LGA GATE ind_q10 l=5.0n
-Xls SRC VSS ind_q10 l=1.0n
+Xcore RFIN LGA GATE SRC OUT ENI VDD VSS lna_core
+Xlg LGA GATE ind_q10 l=7.0n
+Xls SRC VSS ind_q10 l=0.6n
 Xld VDD OUT ind_q10 l=12n
 
 Xbias IREF NB GATE TRIM0 TRIM1 ENI VDD VSS bias_mirror

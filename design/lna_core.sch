@@ -9,8 +9,9 @@ C {iopin.sym} -500 -270 0 0 {name=p101 lab=LGA}
 C {iopin.sym} -500 -240 0 0 {name=p102 lab=GATE}
 C {iopin.sym} -500 -210 0 0 {name=p103 lab=SRC}
 C {opin.sym} -500 -180 0 0 {name=p104 lab=OUT}
-C {iopin.sym} -500 -150 0 0 {name=p105 lab=VDD}
-C {iopin.sym} -500 -120 0 0 {name=p106 lab=VSS}
+C {ipin.sym} -500 -150 0 0 {name=p107 lab=CAS}
+C {iopin.sym} -500 -120 0 0 {name=p105 lab=VDD}
+C {iopin.sym} -500 -90 0 0 {name=p106 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB
 model=cap_cmim
 w=57u
@@ -23,29 +24,33 @@ C {lab_pin.sym} -200 -60 0 1 {name=p1 sig_type=std_logic lab=RFI}
 N -200 30 -200 60 {lab=LGA}
 C {lab_pin.sym} -200 60 0 1 {name=p2 sig_type=std_logic lab=LGA}
 T {4.9 pF, 13 ohm in band, tuned out by Lg} -260 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -300 0 0 {name=M2
 l=0.13u
-w=232u
-ng=464
+w=256u
+ng=16
 m=1
+rfmode=1
 model=sg13_lv_nmos
+lvs_model=rfnmos
 spiceprefix=X
 }
 N 220 -330 220 -360 {lab=OUT}
 C {lab_pin.sym} 220 -360 0 1 {name=p3 sig_type=std_logic lab=OUT}
 N 220 -270 220 -240 {lab=MID}
 C {lab_pin.sym} 220 -240 0 1 {name=p4 sig_type=std_logic lab=MID}
-N 180 -300 140 -300 {lab=VDD}
-C {lab_pin.sym} 140 -300 0 0 {name=p5 sig_type=std_logic lab=VDD}
+N 180 -300 140 -300 {lab=CAS}
+C {lab_pin.sym} 140 -300 0 0 {name=p5 sig_type=std_logic lab=CAS}
 N 220 -300 260 -300 {lab=VSS}
 C {lab_pin.sym} 260 -300 0 1 {name=p6 sig_type=std_logic lab=VSS}
-T {same fingers as M1, MID near 0.51 V} 140 -225 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
+T {16 um fingers like M1, a little wider: more M1 headroom, less M2 noise} 140 -225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 0 0 0 {name=M1
 l=0.13u
-w=232u
-ng=464
+w=240u
+ng=15
 m=1
+rfmode=1
 model=sg13_lv_nmos
+lvs_model=rfnmos
 spiceprefix=X
 }
 N 220 -30 220 -60 {lab=MID}
@@ -56,11 +61,11 @@ N 180 0 140 0 {lab=GATE}
 C {lab_pin.sym} 140 0 0 0 {name=p9 sig_type=std_logic lab=GATE}
 N 220 0 260 0 {lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=p10 sig_type=std_logic lab=VSS}
-T {464 x 0.5 um fingers, 58 x the replica at code 01: 4.9 mA} 140 75 0 0 0.2 0.2 {}
+T {15 x 16 um: the RF model charges 0.48 um of width per finger, so few wide fingers; 6.7 mA} 140 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CEX
 model=cap_cmim
-w=21.6u
-l=21.6u
+w=17u
+l=17u
 m=1
 spiceprefix=X
 }
@@ -68,10 +73,10 @@ N 500 -30 500 -60 {lab=GATE}
 C {lab_pin.sym} 500 -60 0 1 {name=p11 sig_type=std_logic lab=GATE}
 N 500 30 500 60 {lab=SRC}
 C {lab_pin.sym} 500 60 0 1 {name=p12 sig_type=std_logic lab=SRC}
-T {0.70 pF, Cgs total near 1 pF} 440 75 0 0 0.2 0.2 {}
+T {0.44 pF, least NF with Lg at 7 nH} 440 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RL
 w=2e-6
-l=0.9e-6
+l=0.6e-6
 model=rppd
 body=VSS
 b=0
@@ -82,7 +87,7 @@ N 500 -330 500 -360 {lab=OUT}
 C {lab_pin.sym} 500 -360 0 1 {name=p13 sig_type=std_logic lab=OUT}
 N 500 -270 500 -240 {lab=VDD}
 C {lab_pin.sym} 500 -240 0 1 {name=p14 sig_type=std_logic lab=VDD}
-T {151 ohm across Ld, gain near 17 dB} 440 -225 0 0 0.2 0.2 {}
+T {about 100 ohm across Ld, gain near 18 dB} 440 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RPD
 w=0.5e-6
 l=6.6e-6
@@ -97,3 +102,15 @@ C {lab_pin.sym} -200 240 0 1 {name=p15 sig_type=std_logic lab=RFI}
 N -200 330 -200 360 {lab=VSS}
 C {lab_pin.sym} -200 360 0 1 {name=p16 sig_type=std_logic lab=VSS}
 T {22 kohm, pad DC at 0 V} -260 375 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CCAS
+model=cap_cmim
+w=40u
+l=40u
+m=1
+spiceprefix=X
+}
+N 200 270 200 240 {lab=CAS}
+C {lab_pin.sym} 200 240 0 1 {name=p17 sig_type=std_logic lab=CAS}
+N 200 330 200 360 {lab=VSS}
+C {lab_pin.sym} 200 360 0 1 {name=p18 sig_type=std_logic lab=VSS}
+T {2.4 pF RF ground for M2's gate, which EN drives so M2 blocks all current until enabled} 140 375 0 0 0.2 0.2 {}

@@ -26,6 +26,9 @@ B 5 97.5 -42.5 102.5 -37.5 {name=SRC dir=inout}
 L 7 80 0 100 0 {}
 T {OUT} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
+L 7 -100 20 -80 20 {}
+T {CAS} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=CAS dir=in}
 L 7 80 40 100 40 {}
 T {VDD} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=VDD dir=inout}
