@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model.
 
 .. list-table::
    :header-rows: 1
@@ -62,5 +62,36 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - Printed by the zap bench and stated in the datasheet.
      - zap bench prints gate_stress_v.
+
+   * - R11
+     - M1 and M2 used the plain sg13_lv_nmos model with 464 fingers of 0.5 um. On the kit's RF model (gate resistance, substrate and well network, 0.48 um more charge width per finger) the same devices give NF 5.24 dB and gain 13.75 dB at tt, and 4 to 8 um fingers still give 4.0 to 4.4 dB at ss_hot.
+     - high
+     - M1 and M2 on sg13_lv_rf_nmos with 15 and 16 fingers of 16 um, Cex 0.44 pF, Lg 7 nH, Ls 0.6 nH, RL near 100 ohm, RB 20 kohm (doc/notes/rf-transistor-model.rst).
+     - nf, gain, s11, stability and function rows at every corner on the RF model. The noise bench prints each device group's share at every corner.
+   * - R12
+     - With EN low during the 1 us ramp at ss_cold the gate rises to 0.65 V and M1 draws 1.5 mA, because nothing driven from EN can pull NB down below one threshold of VDD.
+     - medium
+     - M2's gate is taken from ENI with its own 2.4 pF cap_cmim RF ground, so the cascode blocks the current whatever the gate does.
+     - function bench prints off_peak_ma at every corner and at the crossings.
+   * - R13
+     - A circuit fault patched into a schematic never reaches the rows once the cell is drawn, because they simulate the extraction of the layout script's GDS.
+     - high
+     - Each circuit fault patches the schematic and layout/draw.tcl together, and its [[fault]] rebuilds both.
+     - faults check of signoff/rail_clamp.toml in CI.
+   * - R14
+     - With the clamp's trigger R and C exchanged, M2 and M1 carry about 82 mA from VDD during the zap and hold the pad near 3.9 V, so pad_peak does not catch the fault. The tank fault of the first plan reaches only 0.75 dB at ff_cold.
+     - high
+     - The clamp fault is caught by rail_clamp's own row, the clamp voltage with 100 mA stepped into VDD.
+     - faults check of signoff/rail_clamp.toml in CI.
+   * - R15
+     - A trigger near 250 ns with the trip at 0.65 VDD was expected to turn the clamp on during the 1 us ramp at ss_cold. The first cut's PMOS only turns on when VDD leads the trigger by a threshold, so the finding does not hold for it.
+     - low
+     - None needed.
+     - function bench prints ramp_clamp_ma at every corner and at the crossings, zap bench prints clamp_ma.
+   * - R16
+     - The tone starts 1.5 us after EN. A larger RB (CB + Cgs) leaves the gate short of its final value at the slow corners and the gain reads low.
+     - low
+     - The function post script fails when the gate has not settled within 2 % before the tone.
+     - function_tt and function rows at every corner.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.
