@@ -18,6 +18,34 @@ build/netlist/%.spice: design/%.sch design/%.sym
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# drawn cells; Magic stays up after a script error, so it reads /dev/null and each GDS is checked afterwards
+DRAWN := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/draw.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl $* < /dev/null
+	@test -s $@ || { echo "no $@ from layout/draw.tcl"; exit 1; }
+
+# doc/layout.png is committed, so it is remade only when asked for
+.PHONY: picture
+picture: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) layout/picture.py doc/layout.png
+
+# lna_core's extraction with M1 and M2 merged back into multi-finger devices; the extraction reads a copy
+# of its configuration without the extracted key, which would otherwise hand back the merged netlist
+.PHONY: extracted
+extracted: build/extracted/lna_core_merged.spice
+
+build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_core.spice layout/merge_rf_fingers.py
+	@mkdir -p build/extract
+	sed '/^extracted =/d' signoff/lna_core.toml > build/extract/lna_core.toml
+	signoff extract build/extract/lna_core.toml lna_core
+	$(PYTHON) layout/merge_rf_fingers.py build/netlist/lna_core.spice build/extracted/lna_core.spice $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -26,6 +54,11 @@ BENCHES := rf esd zap power function stability
 # one run of each bench at the typical corner, figures in build/signoff/lerret.sim.*/
 typical: netlists
 	for bench in $(BENCHES); do signoff sim signoff/lerret.toml $$bench --corner tt || exit 1; done
+
+# the whole circuit's benches at three crossings of the ranges, outside CI; writes doc/crossings.rst
+.PHONY: crossings
+crossings: netlists layout extracted
+	$(PYTHON) benches/crossings.py
 
 signoff: netlists
 	signoff run signoff/lerret.toml

@@ -96,7 +96,7 @@ C {lab_pin.sym} 460 100 0 1 {name=p20 sig_type=std_logic lab=VSS}
 T {NB and the gate to 0 V, discharges CNB in ns} 340 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MDUMP
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -110,4 +110,4 @@ N 680 100 640 100 {lab=ENB}
 C {lab_pin.sym} 640 100 0 0 {name=p23 sig_type=std_logic lab=ENB}
 N 720 100 760 100 {lab=VSS}
 C {lab_pin.sym} 760 100 0 1 {name=p24 sig_type=std_logic lab=VSS}
-T {1.9 kohm on: IREF pin near 0.2 V when off} 640 175 0 0 0.2 0.2 {}
+T {1 um, IREF pin under 0.13 V when off at every corner (0.5 um reached 0.82 V at ss_hot)} 640 175 0 0 0.2 0.2 {}

@@ -7,11 +7,11 @@ E {}
 T {RC TRIGGER} 60 -20 0 0 0.3 0.3 {layer=4}
 T {INVERTER} 260 -20 0 0 0.3 0.3 {layer=4}
 T {CLAMP} 500 -20 0 0 0.3 0.3 {layer=4}
-T {250 kohm with 1.0 pF gives about
-250 ns at typical. Longer turns the
-clamp on in a 1 us supply ramp at the
-slow cold corner, shorter releases it
-inside a 100 ns zap at the fast hot one.} 20 290 0 0 0.2 0.2 {}
+T {About 100 kohm with 1.0 pF. Longer
+turns the clamp on in a 1 us supply
+ramp with fast devices and wcs passives
+at -40 C, shorter releases it inside a
+100 ns zap at the fast hot corner.} 20 290 0 0 0.2 0.2 {}
 T {Wide PMOS against a long NMOS puts
 the trip near 0.65 VDD, so the clamp
 holds longer while the trigger charges.} 260 290 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ N 580 130 580 190 {lab=VSS}
 N 540 190 580 190 {lab=VSS}
 C {sg13g2_pr/rhigh.sym} 100 100 0 0 {name=R1
 w=0.5e-6
-l=15e-6
+l=6e-6
 model=rhigh
 body=VSS
 spiceprefix=X

@@ -1,0 +1,638 @@
+# HELPERS
+# Coordinates are in um. Each cell holds the kit's device cells and its own wires, and is written to build/gds.
+
+set gds_folder build/gds
+
+proc um {value} {
+    return "${value}um"
+}
+
+proc box_um {x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A device from the kit's generator, its own origin placed at x y.
+proc place {device name x y parameters} {
+    box values 0 0 0 0
+    set definition [magic::gencell_makecell sg13g2::$device {*}$parameters]
+    units microns
+    box values 0 0 0 0
+    getcell $definition child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Paint into a placed device's own cell, in the device's coordinates.
+proc paint_in_device {name layer x1 y1 x2 y2} {
+    set top [cellname list self]
+    load [instance list celldef $name]
+    rect $layer $x1 $y1 $x2 $y2
+    load $top
+}
+
+# A straight wire of the given width from one point to another on a metal.
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } elseif {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } else {
+        error "wire on $layer from $x1 $y1 to $x2 $y2 is not straight"
+    }
+}
+
+# Vias between neighbouring metals, in an area of x1 y1 x2 y2 grown by the metals' enclosure.
+array set via_type {1 via1 2 via2 3 via3 4 via4}
+proc via {level x1 y1 x2 y2} {
+    global via_type
+    rect m$level [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m[expr {$level + 1}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $via_type($level) $x1 $y1 $x2 $y2
+}
+
+# A port label on a metal of the top cell.
+proc pin {name layer x y} {
+    box_um [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# A substrate tap ring (psd) or an n-well with its tap ring (nsd) around a box.
+proc tap_ring {kind x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    if {$kind eq "psub"} {
+        sg13g2::subconn_guard_draw
+    } else {
+        sg13g2::nwell_draw
+    }
+}
+
+proc new_cell {cell} {
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+}
+
+# Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), and rppd without EXTBlock, so they are copied
+# from the resistor's pSD (14/0) into the GDS with KLayout after it is written.
+set resistor_marks {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+psd = layout.layer(14, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rhigh_"):
+        for mark in (layout.layer(7, 0), layout.layer(111, 0)):
+            cell.shapes(mark).insert(cell.shapes(psd))
+    elif cell.name.startswith("rppd_"):
+        cell.shapes(layout.layer(111, 0)).insert(cell.shapes(psd))
+layout.write(sys.argv[1])
+}
+
+proc write_cell {cell} {
+    global gds_folder resistor_marks env
+    select top cell
+    file mkdir $gds_folder
+    # written under a temporary name, so that a failed step leaves no GDS behind
+    set partial $gds_folder/$cell.partial.gds
+    gds write $partial
+    exec $env(PYTHON_EXE) -c $resistor_marks $partial
+    file rename -force $partial $gds_folder/$cell.gds
+}
+
+# ESD_DIODES
+# Each diode is four devices of two fingers on one row. The fingers of a device face each other across
+# its long drain, so the drain's area is the schematic's ad and its two sides away from the gates add up
+# to the schematic's pd.
+
+set diode_finger 5.0     ;# w/ng of DN1 and DP1
+set diode_length 0.13
+set finger_pitch 0.51    ;# gate to gate across a source strip shared by neighbouring devices
+
+proc diode_row {device prefix drain_length x0 y0} {
+    global diode_finger diode_length finger_pitch
+    set common [list w $diode_finger l $diode_length nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
+    set gate_step [expr {$drain_length + $diode_length}]
+    set x $x0
+    set drains {}
+    set sources [list [expr {$x0 - 0.255}]]
+    for {set unit 0} {$unit < 4} {incr unit} {
+        place $device ${prefix}_${unit}a $x $y0 [concat $common viasrc 100 viadrn 0]
+        set right [expr {$x + $gate_step}]
+        place $device ${prefix}_${unit}b $right $y0 [concat $common viasrc 0 viadrn 100]
+
+        # long drain between the two gates
+        if {$device eq "sg13_lv_nmos"} {set diffusion ndiff} else {set diffusion pdiff}
+        rect $diffusion [expr {$x + 0.405}] [expr {$y0 - $diode_finger / 2.0}] \
+            [expr {$right - 0.405}] [expr {$y0 + $diode_finger / 2.0}]
+        lappend drains [expr {$x + 0.255}] [expr {$right - 0.255}]
+        lappend sources [expr {$right + 0.255}]
+        set x [expr {$right + $finger_pitch}]
+    }
+    return [list $drains $sources [expr {$x - $finger_pitch}]]
+}
+
+proc draw_esd_diodes {} {
+    global diode_finger
+    new_cell esd_diodes
+    set half [expr {$diode_finger / 2.0}]
+    set gate_y [expr {$half + 0.22}]
+
+    # DN1 row
+    lassign [diode_row sg13_lv_nmos dn1 18.0 0 0] drains sources last    ;# ad 90p over 5 um
+    set right [expr {$last + 0.405}]
+    tap_ring psub -1.5 -4.0 [expr {$right + 1.1}] 4.2
+    wire m2 1.0 [lindex $drains 0] 0 [lindex $drains end] 0
+    foreach x $sources {
+        wire m1 0.26 $x 0 $x -4.0
+    }
+    wire m1 0.21 -0.1 $gate_y [expr {$last + 0.1}] $gate_y
+    via 1 8.9 [expr {$gate_y - 0.1}] 9.1 [expr {$gate_y + 0.1}]
+    wire m2 0.6 9.0 5.0 9.0 5.4
+    wire m2 0.3 9.0 $gate_y 9.0 5.0
+    pin KN m2 9.0 0
+    pin GN m2 9.0 5.2
+    pin VSS m1 -1.5 0
+
+    # DP1 row
+    set y0 14.0
+    lassign [diode_row sg13_lv_pmos dp1 30.0 0 $y0] drains sources last    ;# ad 150p over 5 um
+    set right [expr {$last + 0.405}]
+    tap_ring nwell -1.5 [expr {$y0 - 4.0}] [expr {$right + 1.1}] [expr {$y0 + 4.2}]
+    wire m2 1.0 [lindex $drains 0] $y0 [lindex $drains end] $y0
+    foreach x $sources {
+        wire m1 0.26 $x $y0 $x [expr {$y0 - 4.0}]
+    }
+    set gate_y [expr {$y0 + $half + 0.22}]
+    wire m1 0.21 -0.1 $gate_y [expr {$last + 0.1}] $gate_y
+    via 1 14.9 [expr {$gate_y - 0.1}] 15.1 [expr {$gate_y + 0.1}]
+    wire m2 0.3 15.0 $gate_y 15.0 [expr {$y0 + 5.2}]
+    pin AP m2 15.0 $y0
+    pin GP m2 15.0 [expr {$y0 + 5.2}]
+    pin VDD m1 -1.5 $y0
+
+    write_cell esd_diodes
+}
+
+# ESD_TANKS
+# CT1 and CT2 are drawn alike, side by side, with the pad on their top plates.
+
+set tank_cap 22.5
+
+proc draw_esd_tanks {} {
+    global tank_cap
+    new_cell esd_tanks
+    set pitch [expr {$tank_cap + 8.0}]
+    set plate [expr {$tank_cap / 2.0 + 0.6}]    ;# bottom plate edge from the centre
+    place cap_cmim ct1 0 0 [list w $tank_cap l $tank_cap]
+    place cap_cmim ct2 $pitch 0 [list w $tank_cap l $tank_cap]
+
+    # pad on TopMetal1 across both top plates
+    wire m6 4.0 0 0 $pitch 0
+
+    # bottom plates brought out on Metal5
+    wire m5 2.0 [expr {-$plate}] 0 [expr {-$plate - 3.0}] 0
+    wire m5 2.0 [expr {$pitch + $plate}] 0 [expr {$pitch + $plate + 3.0}] 0
+
+    pin PAD m6 [expr {$pitch / 2.0}] 0
+    pin AP m5 [expr {-$plate - 2.5}] 0
+    pin KN m5 [expr {$pitch + $plate + 2.5}] 0
+    write_cell esd_tanks
+}
+
+# RAIL_CLAMP
+# M1 in the middle with its rails on Metal3, the trigger inverter on its left, R1 above the inverter and C1
+# above M1. Even source/drain strips of M1 go to VSS, odd ones to VDD.
+
+set clamp_fingers 30
+set clamp_finger 10.0
+
+proc draw_rail_clamp {} {
+    global clamp_fingers clamp_finger
+    new_cell rail_clamp
+    set gate_bar [expr {$clamp_finger / 2.0 + 0.22}]
+    set first [expr {-0.51 * $clamp_fingers / 2.0}]    ;# first source/drain strip
+
+    # M1
+    place sg13_lv_nmos m1 0 0 [list w $clamp_finger l 0.13 nf $clamp_fingers guard 0 conn_gates 1]
+    tap_ring psub -9.0 -7.0 9.0 7.0
+    rect m3 -12.6 -4.5 9.2 -0.5
+    rect m3 -16.3 0.5 9.2 4.5
+    for {set k 0} {$k <= $clamp_fingers} {incr k} {
+        set x [expr {$first + 0.51 * $k}]
+        if {$k % 2 == 0} {
+            via 2 [expr {$x - 0.1}] -4.4 [expr {$x + 0.1}] -0.6
+        } else {
+            via 2 [expr {$x - 0.1}] 0.6 [expr {$x + 0.1}] 4.4
+        }
+    }
+    place via ring_vss -9.0 -2.5 {metalbot metal1 metaltop metal3}
+
+    # M3 and M2, the trigger inverter
+    place sg13_lv_pmos m3 -16.0 3.0 {w 6 l 0.13 nf 2 guard 0 conn_gates 1}
+    tap_ring nwell -18.2 -1.6 -13.8 7.6
+    place via ring_vdd -13.8 2.5 {metalbot metal1 metaltop metal3}
+    via 2 -16.1 1.0 -15.9 4.4
+    place sg13_lv_nmos m2 -16.0 -3.5 {w 0.5 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
+    wire m1 0.3 -14.81 -3.5 -12.3 -3.5
+    place via m2_vss -12.3 -3.5 {metalbot metal1 metaltop metal3}
+
+    # drive, from the inverter to M1's gates on Metal4
+    wire m1 0.3 -17.19 -3.5 -18.9 -3.5
+    place via m2_drive -18.9 -3.5 {metalbot metal1 metaltop metal2}
+    wire m2 0.3 -18.9 -3.5 -18.9 5.45
+    place via drive_west -18.9 5.45 {metalbot metal2 metaltop metal4}
+    place via drive_m3a -16.51 5.45 {metalbot metal2 metaltop metal4}
+    place via drive_m3b -15.49 5.45 {metalbot metal2 metaltop metal4}
+    wire m2 0.2 [expr {$first + 0.2}] $gate_bar -8.5 $gate_bar
+    place via drive_east -8.5 5.45 {metalbot metal2 metaltop metal4}
+    wire m2 0.3 -8.5 $gate_bar -8.5 5.45
+    wire m4 0.3 -18.9 5.45 -8.5 5.45
+
+    # R1
+    # Each finger is drawn 0.48 um longer than the schematic's l, which the extraction then reports
+    # as the schematic's l with b=4.
+    set r1_y 20.0
+    set r1_length 6.48
+    set r1_end [expr {$r1_length / 2.0 + 0.48}]    ;# end contact centres from the middle
+    set r1_top [expr {$r1_y + $r1_end}]
+    set r1_bottom [expr {$r1_y - $r1_end}]
+    place rhigh r1 -16.0 $r1_y [list w 0.5 l $r1_length nx 5 snake 1 bar 0 guard 0]
+    # The kit's snake generator runs out of saved boxes before it paints the poly between the last
+    # finger and its end contact. The piece is painted into the resistor's own cell, so that its
+    # salicide block is generated with it.
+    paint_in_device r1 poly 1.71 [expr {$r1_end - 0.28}] 2.21 $r1_end
+    wire m2 0.3 -14.04 $r1_top -11.0 $r1_top
+    wire m2 0.3 -11.0 $r1_top -11.0 2.5
+    place via r1_vdd -11.0 2.5 {metalbot metal2 metaltop metal3}
+
+    # C1
+    set c1_side 25.8
+    place cap_cmim c1 5.0 24.0 [list w $c1_side l $c1_side]
+    place via c1_vss 0 7.0 {metalbot metal1 metaltop metal5}
+    wire m5 1.0 0 7.0 0 11.0
+
+    # trigger, from C1's top plate to R1, M3 and M2
+    wire m6 2.0 -22.0 24.0 -7.0 24.0
+    place via trigger_top -22.0 24.0 {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
+    wire m2 0.3 -22.0 24.0 -22.0 $r1_bottom
+    wire m2 0.3 -22.0 $r1_bottom -17.96 $r1_bottom
+    wire m2 0.3 -17.96 $r1_bottom -17.96 -3.03
+    wire m2 0.2 -17.96 6.22 -16.25 6.22
+    wire m2 0.3 -17.96 -3.03 -16.0 -3.03
+
+    pin VDD m3 0 2.5
+    pin VSS m3 0 -2.5
+    write_cell rail_clamp
+}
+
+# LNA_CORE
+# M1 below M2 in one column, both RF devices from sg13_lv_rfnmos with their fingers upright. Every source and
+# drain strip is carried to Metal3 over its whole length, and two Metal4 plates per device collect them: M1's
+# drains and M2's sources share one plate (MID), M1's sources drop to CEX's bottom plate on Metal5 (SRC), and
+# M2's drains run to RL (OUT). CEX sits under M1, CCAS over M2, CB and RPD on the left.
+
+set rf_finger 16.0
+set rf_pitch 0.51
+
+# Strips of an RF device centred at x y: even strips (the generator's drains) to the upper Metal4 plate when
+# drain_up is 1, odd strips to the other one. Returns the plates' x extent.
+proc rf_strips {x y fingers drain_up} {
+    global rf_finger rf_pitch
+    set strip_end [expr {$rf_finger / 2.0 - 0.135}]
+    set via_end [expr {$rf_finger / 2.0 - 0.18}]
+    set first [expr {$x - $rf_pitch * $fingers / 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set strip [expr {$first + $rf_pitch * $k}]
+        set left [expr {$strip - 0.1}]
+        set right [expr {$strip + 0.1}]
+        rect m3 $left [expr {$y - $strip_end}] $right [expr {$y + $strip_end}]
+        rect via2 $left [expr {$y - $via_end}] $right [expr {$y + $via_end}]
+        if {($k % 2 == 0) == $drain_up} {
+            rect via3 $left [expr {$y + 0.4}] $right [expr {$y + $via_end}]
+        } else {
+            rect via3 $left [expr {$y - $via_end}] $right [expr {$y - 0.4}]
+        }
+    }
+    set left [expr {$first - 0.1}]
+    set right [expr {$first + $rf_pitch * $fingers + 0.1}]
+    rect m4 $left [expr {$y + 0.355}] $right [expr {$y + $strip_end}]
+    rect m4 $left [expr {$y - $strip_end}] $right [expr {$y - 0.355}]
+    return [list $left $right]
+}
+
+# A Metal2 gate lead from an RF device's gate bar (above when side is 1) to a via stack up to TopMetal1 at
+# stack_x, stack_y. The lead's edges sit on the outer edges of two gate contacts' via pads, so it leaves no
+# notch in Metal2 beside the bar.
+proc rf_gate {name x y fingers side stack_x stack_y} {
+    global rf_finger rf_pitch
+    set bar [expr {$y + $side * ($rf_finger / 2.0 + 0.22)}]
+    set first [expr {$x - $rf_pitch * ($fingers - 1) / 2.0}]
+    set left [expr {$first + $rf_pitch - 0.1}]
+    set right [expr {$first + 3 * $rf_pitch + 0.1}]
+    rect m2 $left $bar $right [expr {$stack_y - $side * 0.35}]
+    rect m2 [expr {$stack_x - 0.35}] [expr {$stack_y - 0.35}] $right [expr {$stack_y + 0.35}]
+    place via $name $stack_x $stack_y {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
+}
+
+proc draw_lna_core {} {
+    global rf_finger
+    new_cell lna_core
+    set m2_y 20.0
+    set cex_y -19.65
+    set ccas_y 51.5
+    set cb_x -40.9
+
+    # M1 and M2
+    place sg13_lv_rfnmos m1 0 0 [list w $rf_finger l 0.13 nf 15 m 1]
+    place sg13_lv_rfnmos m2 0 $m2_y [list w $rf_finger l 0.13 nf 16 m 1]
+    rf_strips 0 0 15 1
+    lassign [rf_strips 0 $m2_y 16 0] left right
+
+    # MID, M1's drain plate joined to M2's source plate
+    rect m4 $left 0.355 $right [expr {$m2_y - 0.355}]
+
+    # guard rings of M1 and M2 joined on both sides
+    foreach side {-1 1} {
+        rect m1 [expr {$side * 4.515}] 8.51 [expr {$side * 4.93}] 9.5
+        rect m1 [expr {$side * 4.77}] 9.0 [expr {$side * 4.93}] 11.49
+    }
+
+    # CEX under M1, its bottom plate carried up to M1's source plate
+    place cap_cmim cex 0 $cex_y {w 17 l 17}
+    rect m5 -3.9 [expr {$cex_y + 9.05}] 3.9 -0.4
+    rect via4 -3.8 -7.78 3.8 -0.45
+
+    # GATE, M1's lower gate bar to CEX's top plate
+    rf_gate gate_stack 0 0 15 -1 -7.0 -9.5
+    rect m6 -8.05 [expr {$cex_y + 8.0}] -5.95 -9.5
+
+    # CCAS over M2, CAS from M2's upper gate bar to its top plate
+    place cap_cmim ccas 0 $ccas_y {w 40 l 40}
+    rf_gate cas_stack 0 $m2_y 16 1 -7.0 29.5
+    rect m6 -8.05 29.5 -5.95 [expr {$ccas_y - 19.5}]
+
+    # VSS from M2's guard ring to CCAS's bottom plate
+    rect m1 4.77 28.51 6.55 30.4
+    place via ccas_vss 6.0 29.8 {metalbot metal1 metaltop metal5 nxcuts 2 nycuts 2}
+    rect m5 5.45 29.3 6.55 [expr {$ccas_y - 20.0}]
+
+    # RL right of M2, OUT on Metal4 to its upper end, VDD from the lower one
+    set rl_x 9.5
+    set rl_y 24.0
+    place rppd rl $rl_x $rl_y {w 2 l 0.6 bar 0 guard 0}
+    rect m2 [expr {$rl_x - 0.93}] [expr {$rl_y + 0.355}] [expr {$rl_x + 0.93}] [expr {$rl_y + 2.9}]
+    place via rl_out $rl_x [expr {$rl_y + 2.3}] {metalbot metal2 metaltop metal4 nxcuts 2 nycuts 2}
+    rect m4 [expr {$right - 0.1}] [expr {$rl_y + 1.7}] [expr {$rl_x + 0.93}] [expr {$rl_y + 2.9}]
+    rect m2 [expr {$rl_x - 0.93}] [expr {$rl_y - 2.5}] [expr {$rl_x + 0.93}] [expr {$rl_y - 0.355}]
+
+    # RPD left of M1, its lower end to M1's guard ring
+    set rpd_x -9.5
+    place rhigh rpd $rpd_x 0 {w 0.5 l 6.6 bar 0 guard 0}
+    rect m2 [expr {$rpd_x - 0.18}] -6.2 [expr {$rpd_x + 0.18}] -3.355
+    rect m2 [expr {$rpd_x - 0.18}] -6.2 -4.5 -5.8
+    place via rpd_vss -4.65 -6.0 {metalbot metal1 metaltop metal2}
+
+    # CB, RFI on its top plate from RPD's upper end, LGA on its bottom plate
+    place cap_cmim cb $cb_x 0 {w 57 l 57}
+    rect m2 [expr {$rpd_x - 0.18}] 3.355 [expr {$rpd_x + 0.18}] 7.0
+    rect m2 [expr {$rpd_x - 0.5}] 7.0 [expr {$rpd_x + 0.5}] 8.0
+    place via rfi_stack $rpd_x 7.5 {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
+    rect m6 [expr {$cb_x + 27.8}] 6.45 [expr {$rpd_x + 1.05}] 8.55
+    rect m5 [expr {$cb_x - 1.0}] -30.6 [expr {$cb_x + 1.0}] -28.5
+
+    pin RFI m6 -11.0 7.5
+    pin LGA m5 $cb_x -30.0
+    pin GATE m2 -5.0 -9.5
+    pin SRC m5 0 -9.0
+    pin OUT m4 6.0 [expr {$rl_y + 2.3}]
+    pin CAS m2 -5.0 29.5
+    pin VDD m2 $rl_x [expr {$rl_y - 2.0}]
+    pin VSS m1 6.0 30.0
+    write_cell lna_core
+}
+
+# ROW CELLS
+# bias_mirror and enable_ctl are single rows of one-finger devices, NMOS on the left in a substrate ring and
+# PMOS on the right in an n-well ring. Sources and drains rise on Metal2 to one Metal3 track per net above
+# the row, gates fall to tracks below it, and a net found in both channels is joined by a Metal4 riser
+# right of the row. Each device is {name type w net_d net_g net_s}.
+
+set row_pitch 1.6
+set track_pitch 0.8
+
+proc row_gate_y {w} {
+    return [expr {-($w / 2.0 + 0.125)}]
+}
+
+# The gate contacts carry no via of their own, because the generator's via pad on a 0.5 um device comes within
+# 0.12 um of the source and drain Metal2. Draws the row and returns a dict of track heights and extents, keyed by up,NET and down,NET.
+proc draw_row {devices upper lower} {
+    global row_pitch track_pitch
+    set wmax 0
+    foreach device $devices {
+        set wmax [expr {max($wmax, [lindex $device 2])}]
+    }
+    set ring_bottom [expr {-$wmax / 2.0 - 1.3}]
+    set ring_top [expr {$wmax / 2.0 + 1.2}]
+    set k 0
+    foreach net $upper {
+        dict set tracks up,$net [expr {$ring_top + 1.0 + $k * $track_pitch}]
+        incr k
+    }
+    set k 0
+    foreach net $lower {
+        dict set tracks down,$net [expr {$ring_bottom - 1.0 - $k * $track_pitch}]
+        incr k
+    }
+
+    # devices and their stubs
+    set x 1.6
+    set previous nmos
+    set group_start(nmos) 0.0
+    foreach device $devices {
+        lassign $device name type w drain gate source
+        if {$type ne $previous} {
+            set group_end($previous) [expr {$x - $row_pitch + 1.4}]
+            set x [expr {$x + 2.8}]
+            set group_start($type) [expr {$x - 1.6}]
+            set previous $type
+        }
+        place sg13_lv_$type $name $x 0 [list w $w l 0.13 nf 1 m 1 guard 0 topc 0 botc 1 viagate 0]
+        foreach {net stub_x} [list $drain [expr {$x - 0.255}] $source [expr {$x + 0.255}]] {
+            set y [dict get $tracks up,$net]
+            rect m2 [expr {$stub_x - 0.1}] 0.095 [expr {$stub_x + 0.1}] $y
+            place via ${name}_[expr {$stub_x < $x ? "d" : "s"}] $stub_x $y {metalbot metal2 metaltop metal3}
+            dict lappend reach up,$net $stub_x
+        }
+        set y [dict get $tracks down,$gate]
+        set contact [row_gate_y $w]
+        rect m1 [expr {$x - 0.1}] [expr {$contact - 0.45}] [expr {$x + 0.1}] $contact
+        place via ${name}_gv $x [expr {$contact - 0.45}] {metalbot metal1 metaltop metal2}
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$contact - 0.45}]
+        place via ${name}_g $x $y {metalbot metal2 metaltop metal3}
+        dict lappend reach down,$gate $x
+        set x [expr {$x + $row_pitch}]
+    }
+    set group_end($previous) [expr {$x - $row_pitch + 1.4}]
+
+    # substrate and n-well rings, tied to VSS and VDD on the upper tracks
+    foreach {type net kind} {nmos VSS psub pmos VDD nwell} {
+        if {![info exists group_start($type)]} continue
+        tap_ring $kind $group_start($type) $ring_bottom $group_end($type) $ring_top
+        set tap_x [expr {$group_start($type) + 0.5}]
+        set y [dict get $tracks up,$net]
+        place via ${net}_tap $tap_x $ring_top {metalbot metal1 metaltop metal2}
+        rect m2 [expr {$tap_x - 0.1}] $ring_top [expr {$tap_x + 0.1}] $y
+        place via ${net}_track $tap_x $y {metalbot metal2 metaltop metal3}
+        dict lappend reach up,$net $tap_x
+    }
+
+    # risers for nets in both channels
+    set riser_x [expr {$x + 0.5}]
+    foreach net $upper {
+        if {[lsearch $lower $net] < 0} continue
+        set top [dict get $tracks up,$net]
+        set bottom [dict get $tracks down,$net]
+        rect m4 [expr {$riser_x - 0.15}] $bottom [expr {$riser_x + 0.15}] $top
+        place via ${net}_riser_up $riser_x $top {metalbot metal3 metaltop metal4}
+        place via ${net}_riser_down $riser_x $bottom {metalbot metal3 metaltop metal4}
+        dict lappend reach up,$net $riser_x
+        dict lappend reach down,$net $riser_x
+        set riser_x [expr {$riser_x + $track_pitch}]
+    }
+    dict set tracks right $riser_x
+    dict set tracks reach $reach
+    return $tracks
+}
+
+# Metal3 tracks from x_start to their furthest reach.
+proc draw_tracks {tracks x_start} {
+    set reach [dict get $tracks reach]
+    dict for {key y} $tracks {
+        if {![string match up,* $key] && ![string match down,* $key]} continue
+        set xs [dict get $reach $key]
+        set last [expr {max([tcl::mathfunc::max {*}$xs], $x_start) + 0.3}]
+        rect m3 $x_start [expr {$y - 0.15}] $last [expr {$y + 0.15}]
+    }
+}
+
+# ENABLE_CTL
+
+proc draw_enable_ctl {} {
+    new_cell enable_ctl
+    set devices {
+        {mi1n nmos 0.5 ENB EN VSS}
+        {mi2n nmos 0.5 ENI ENB VSS}
+        {mpd nmos 1 NB ENB VSS}
+        {mdump nmos 1 IREF ENB VSS}
+        {mi1p pmos 1 ENB EN VDD}
+        {mi2p pmos 1 ENI ENB VDD}
+    }
+    set tracks [draw_row $devices {VSS VDD ENB ENI NB IREF} {EN ENB}]
+    draw_tracks $tracks -0.5
+    foreach net {VSS VDD ENB ENI NB IREF} {
+        pin $net m3 -0.3 [dict get $tracks up,$net]
+    }
+    pin EN m3 -0.3 [dict get $tracks down,EN]
+    write_cell enable_ctl
+}
+
+# BIAS_MIRROR
+# The nine replica units share the row with the switches, interleaved so that the switched units (MREF7 in
+# the middle, MREF8 and MREF9 either side of it) sit among the fixed ones.
+
+proc draw_bias_mirror {} {
+    new_cell bias_mirror
+    set devices {
+        {menln nmos 0.5 ENL ENI VSS}
+        {menn nmos 4 IREF ENI NB}
+        {mref1 nmos 0.8 NB NB VSS}
+        {mref2 nmos 0.8 NB NB VSS}
+        {mref8 nmos 0.8 NB GB VSS}
+        {mref3 nmos 0.8 NB NB VSS}
+        {mref7 nmos 0.8 NB GA VSS}
+        {mref4 nmos 0.8 NB NB VSS}
+        {mref9 nmos 0.8 NB GB VSS}
+        {mref5 nmos 0.8 NB NB VSS}
+        {mref6 nmos 0.8 NB NB VSS}
+        {mt0n nmos 0.5 T0B TRIM0 VSS}
+        {mg0n nmos 0.5 NB T0B GA}
+        {mg0d nmos 0.5 GA TRIM0 VSS}
+        {mt1n nmos 0.5 T1B TRIM1 VSS}
+        {mg1n nmos 0.5 NB T1B GB}
+        {mg1d nmos 0.5 GB TRIM1 VSS}
+        {menlp pmos 1 ENL ENI VDD}
+        {menp pmos 4 IREF ENL NB}
+        {mt0p pmos 1 T0B TRIM0 VDD}
+        {mg0p pmos 0.5 NB TRIM0 GA}
+        {mt1p pmos 1 T1B TRIM1 VDD}
+        {mg1p pmos 0.5 NB TRIM1 GB}
+    }
+    set upper {VSS VDD NB IREF ENL T0B T1B GA GB}
+    set tracks [draw_row $devices $upper {ENI NB GA GB ENL TRIM0 T0B TRIM1 T1B}]
+    set top [dict get $tracks up,[lindex $upper end]]
+    set nb [dict get $tracks up,NB]
+    set vss [dict get $tracks up,VSS]
+    set reach [dict get $tracks reach]
+
+    # RB right of the risers, NB on its upper end
+    set rb_x [expr {[dict get $tracks right] + 1.5}]
+    place rhigh rb $rb_x 0 {w 0.5 l 6.0 bar 0 guard 0}
+    rect m2 [expr {$rb_x - 0.18}] 3.055 [expr {$rb_x + 0.18}] $nb
+    place via rb_nb $rb_x $nb {metalbot metal2 metaltop metal3}
+    rect m2 [expr {$rb_x - 0.18}] -4.2 [expr {$rb_x + 0.18}] -3.055
+    dict lappend reach up,NB $rb_x
+
+    # CNB over the tracks, NB to its top plate and VSS to its bottom plate on Metal4
+    set stack_y [expr {$top + 1.4}]
+    set cnb_x 18.0
+    set cnb_y [expr {$stack_y + 1.2 + 18.6}]
+    place cap_cmim cnb $cnb_x $cnb_y {w 36 l 36}
+    place via cnb_nb_m4 6.0 $nb {metalbot metal3 metaltop metal4}
+    rect m4 5.85 $nb 6.15 $stack_y
+    place via cnb_nb $cnb_x $stack_y {metalbot metal4 metaltop metal6 nxcuts 2 nycuts 2}
+    rect m4 5.85 [expr {$stack_y - 0.35}] $cnb_x [expr {$stack_y + 0.35}]
+    rect m6 [expr {$cnb_x - 1.05}] $stack_y [expr {$cnb_x + 1.05}] [expr {$cnb_y - 17.0}]
+    place via cnb_vss_m4 3.0 $vss {metalbot metal3 metaltop metal4}
+    rect m4 2.85 $vss 3.15 $stack_y
+    place via cnb_vss 3.0 $stack_y {metalbot metal4 metaltop metal5}
+    rect m5 2.65 $stack_y 3.35 [expr {$cnb_y - 18.0}]
+    dict lappend reach up,NB 6.0
+    dict lappend reach up,VSS 3.0
+
+    dict set tracks reach $reach
+    draw_tracks $tracks -0.5
+    foreach net {VSS VDD NB IREF} {
+        pin $net m3 -0.3 [dict get $tracks up,$net]
+    }
+    foreach net {ENI TRIM0 TRIM1} {
+        pin $net m3 -0.3 [dict get $tracks down,$net]
+    }
+    pin BIAS m2 $rb_x -4.0
+    write_cell bias_mirror
+}
+
+# DISPATCH
+# Cells named after the script on Magic's command line, else in LAYOUT_CELLS.
+
+set cells [lrange $argv [expr {[lsearch $argv [info script]] + 1}] end]
+if {$cells eq "" && [info exists env(LAYOUT_CELLS)]} {
+    set cells $env(LAYOUT_CELLS)
+}
+foreach cell $cells {
+    draw_$cell
+}
+quit -noprompt
