@@ -27,24 +27,25 @@ Rload out 0 2k
 Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 
 .control
-save v(rf_emf) v(rfin) v(out) v(vdd) v(xdut.gate) i(vsupply) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]
+save v(rf_emf) v(rfin) v(out) v(vdd) v(xdut.gate) i(vsupply) v(xdut.xclamp.drive)
 tran 20p 3.556u 0 0.1n
 
 * RAMP
-meas tran ramp_clamp_a max @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids] from=0 to=1.9u
-let ramp_clamp_ma = ramp_clamp_a * 1000
-print ramp_clamp_ma
+* The clamp is read at its gate, because the extraction renumbers its devices.
+meas tran ramp_drive_v max v(xdut.xclamp.drive) from=0 to=1.9u
+print ramp_drive_v
 
-* TURN-ON
-meas tran gate_final find v(xdut.gate) at=3.49u
-let gate_settled = 0.98 * gate_final
-meas tran gate_ready when v(xdut.gate)=$&gate_settled rise=1 from=2u
-let ton_ns = (gate_ready - 2u) * 1e9
-print ton_ns
+* HOLD WITH EN LOW
+* The bench's own load current is subtracted rather than AC coupled, so the tone sees the same load as in the rf bench.
+let load_current = v(out) / 2000 + 200f * deriv(v(out))
+let ip_current = -i(vsupply) - load_current
+meas tran off_peak_a max ip_current from=0 to=2u
+let off_peak_ma = off_peak_a * 1000
+print off_peak_ma
 
-* TONE
+* TURN-ON AND TONE
 set wr_singlescale
 set wr_vecnames
-wrdata function_out.txt v(out) v(rf_emf)
+wrdata function_out.txt v(out) v(rf_emf) v(xdut.gate)
 .endc
 .end

@@ -1,4 +1,4 @@
-lerret-tank small-signal gain, match and noise figure at the pad
+lerret-tank small-signal gain, match and noise figure at the pad, and each device's noise
 .include ../design/lerret_tank.spice
 
 * SUPPLY AND BIAS
@@ -40,5 +40,11 @@ wrdata rf_ac.txt v(rfin) v(out)
 noise v(out) Vrf lin 9 2.40g 2.48g
 setplot previous
 wrdata rf_noise.txt inoise_spectrum
+
+* DEVICE NOISE AT 2.45 GHZ
+* Some part names hold spaces, which wrdata cannot carry, so the plot goes out as an ASCII raw file.
+noise v(out) Vrf lin 1 2.45g 2.45g 1
+set filetype=ascii
+write noise_devices.raw
 .endc
 .end

@@ -18,7 +18,12 @@ def measure(run):
     gain_worst, gain_freq = rfmeas.worst(gain, freq, "min")
     nf_worst, nf_freq = rfmeas.worst(nf, noise.scale[noise_band], "max")
     s11_worst, s11_freq = rfmeas.worst(s11, freq, "max")
-    return {
+
+    # DEVICE NOISE
+    netlist = rfmeas.read_netlist(run / "run.sp", run / "cells.spice")
+    shares = rfmeas.noise_shares(run / "noise_devices.raw", netlist)
+
+    figures = {
         "gain_db": gain_worst,
         "gain_ghz": gain_freq / 1e9,
         "nf_db": nf_worst,
@@ -26,6 +31,8 @@ def measure(run):
         "s11_db": s11_worst,
         "s11_ghz": s11_freq / 1e9,
     }
+    figures.update({f"noise_{name}_pct": value for name, value in shares.items()})
+    return figures
 
 
 if __name__ == "__main__":

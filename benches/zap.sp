@@ -19,15 +19,14 @@ Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 .ic v(vdd)=0
 
 .control
-save v(rfin) v(vdd) v(xdut.gate) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]
+save v(rfin) v(vdd) v(xdut.gate) v(xdut.xclamp.drive)
 tran 20p 150n 0 0.1n
 
 meas tran pad_peak_v max v(rfin)
 meas tran gate_stress_v max v(xdut.gate)
-* a clamp that releases early shows as a low current at the end of the flat top
-meas tran clamp_end_a find @n.xdut.xclamp.xm1.nsg13_lv_nmos[ids] at=100n
-let clamp_ma = clamp_end_a * 1000
-let clamp_peak_ma = vecmax(@n.xdut.xclamp.xm1.nsg13_lv_nmos[ids]) * 1000
-print clamp_ma clamp_peak_ma
+* A clamp that releases early shows as a low gate drive at the end of the flat top. The gate is read,
+* because the extraction renumbers the clamp's devices.
+meas tran clamp_drive_v find v(xdut.xclamp.drive) at=100n
+meas tran vdd_end_v find v(vdd) at=100n
 .endc
 .end

@@ -1,7 +1,11 @@
 from .band import in_band, worst
 from .errors import MeasureError
+from .netlist import read_netlist
+from .noise import noise_shares
 from .post import run_folder, run_post
+from .rawfile import read_raw
 from .rf import db10, db20, gain_db, mu, noise_figure_db, reflection, two_port
+from .settle import settled_time
 from .tone import tone_amplitude
 from .wrdata import Table, read_wrdata
 
@@ -21,4 +25,8 @@ __all__ = [
     "tone_amplitude",
     "run_folder",
     "run_post",
+    "read_raw",
+    "read_netlist",
+    "noise_shares",
+    "settled_time",
 ]
