@@ -52,7 +52,7 @@ test:
 BENCHES := rf esd zap power function stability
 
 # one run of each bench at the typical corner, figures in build/signoff/lerret.sim.*/
-typical: netlists
+typical: netlists layout extracted
 	for bench in $(BENCHES); do signoff sim signoff/lerret.toml $$bench --corner tt || exit 1; done
 
 # the whole circuit's benches at three crossings of the ranges, outside CI; writes doc/crossings.rst
@@ -60,7 +60,7 @@ typical: netlists
 crossings: netlists layout extracted
 	$(PYTHON) benches/crossings.py
 
-signoff: netlists
+signoff: netlists layout extracted
 	signoff run signoff/lerret.toml
 
 clean:

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ESD tanks tuned at 2.45 GHz move to 2.58 GHz at the cap_cmim bcs corner (0.9 times), turn inductive at 2.40 GHz and cancel the diode reactance, so the loss reaches 1.02 dB against 1.0 dB.
      - high
      - LT of 6 to 6.5 nH, tank tuned near 2.30 GHz at tt so it stays capacitive in band at every corner.
-     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz. With LT at 6.3 nH, CT sized for 2.45 GHz reaches only 0.75 dB at ff_cold (scratch esd run on the schematic, not kept), so the planted fault needs rework (doc/notes/planted-tank-fault.rst).
+     - esd_loss row (esd.il_db) at every corner, worst of 2.40, 2.45 and 2.48 GHz, and the tank_cap row of signoff/esd_tanks.toml on the extracted tanks. With LT at 6.3 nH, CT sized for 2.45 GHz reaches only 0.75 dB at ff_cold (scratch esd run on the schematic, not kept), so that planted fault was dropped (doc/notes/planted-tank-fault.rst).
    * - R2
      - Gain counted against the EMF with Ld alone as the load gives near 30 dB against the available voltage, which a tanh output model turns into an IIP3 of -17 to -20 dBm against -12 dBm.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The NF budget left out RL, the 358/290 rise of every resistor at 85 C and the real loss of the LCD network. At 3 mA ff_hot reaches 3.8 to 4.2 dB.
      - high
      - M1 near 5 mA, Gm_eff near 25 mS, budget of 2.4 dB at tt and 3.3 dB worst.
-     - nf row (rf.nf_db) at every corner. The noise of each device is not printed yet.
+     - nf row (rf.nf_db) at every corner. The rf bench prints each device group's share of the output noise at every corner.
    * - R4
      - The zap deck has no supply, so a row that does not give its reason stops at every corner because the deck never uses the corner's vdd.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The clamp's RC trigger spreads 2.7 to 1 over the corners. Near 1 us it turns the clamp on during a 1 us supply ramp at ss_cold. Too short, it releases inside the 100 ns pulse at ff_hot.
      - medium
      - Trigger near 250 ns at tt, inverter switching near 0.65 VDD.
-     - zap bench prints clamp_ma near the end of the pulse, function bench prints ramp_clamp_ma, both at every corner.
+     - zap bench prints clamp_drive_v at the end of the pulse, function bench prints ramp_drive_v and off_peak_ma, both at every corner. The ramp_current row of signoff/rail_clamp.toml holds the clamp current during a 1 us ramp, also at the crossing that first failed (doc/notes/clamp-trigger-crossing.rst).
    * - R8
      - The kit's junction model is lossless, so the conventional double diode costs about 0.3 dB of mismatch and no NF while the LCD costs 0.3 to 0.5 dB of both.
      - medium
@@ -86,8 +86,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R15
      - A trigger near 250 ns with the trip at 0.65 VDD was expected to turn the clamp on during the 1 us ramp at ss_cold. The first cut's PMOS only turns on when VDD leads the trigger by a threshold, so the finding does not hold for it.
      - low
-     - None needed.
-     - function bench prints ramp_clamp_ma at every corner and at the crossings, zap bench prints clamp_ma.
+     - None needed at the locked corners. After the crossing run R1 was shortened to about 100 kohm.
+     - function bench prints ramp_drive_v and off_peak_ma at every corner and at the crossings, and the ramp_current row of signoff/rail_clamp.toml holds the clamp current. The finding did hold at the crossing of fast devices with wcs passives at -40 C, where the first cut's clamp drew 151 mA, so the trigger was shortened.
    * - R16
      - The tone starts 1.5 us after EN. A larger RB (CB + Cgs) leaves the gate short of its final value at the slow corners and the gain reads low.
      - low
