@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from .errors import MeasureError
@@ -29,3 +31,21 @@ def increasing(name, scale):
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{name}: does not increase")
     return scale
+
+
+def output_lines(path):
+    """Lines of a simulator output file, which must be whole text ending in a newline."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not a text file ({error.reason})") from error
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+
+    # A cut-off write loses the last newline, and a number cut short can still parse.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line has no newline; the file looks truncated")
+    return text.split("\n")[:-1]

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .checks import output_lines
 from .errors import MeasureError
 
 
@@ -13,17 +14,7 @@ def read_raw(path):
     shape (points, variables).
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from error
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not text; write it with 'set filetype=ascii'") from None
-    if not text.strip():
-        raise MeasureError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path}: last line has no newline; the file looks truncated")
-    lines = text.split("\n")[:-1]
+    lines = output_lines(path)
 
     # HEADER
     header = {}

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .checks import output_lines
 from .errors import MeasureError
 
 
@@ -77,21 +78,7 @@ def _number(path, line_number, token):
 
 def read_wrdata(path, min_rows=1):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from error
-    except UnicodeDecodeError as error:
-        raise MeasureError(f"{path}: not a text file ({error.reason})") from error
-
-    if not text.strip():
-        raise MeasureError(f"{path}: empty file")
-
-    # A cut-off write loses the last newline, and a number cut short can still parse.
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path}: last line has no newline; the file looks truncated")
-
-    lines = text.split("\n")[:-1]
+    lines = output_lines(path)
     first = 0
     while not lines[first].strip():
         first += 1
