@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,17 @@ def increasing(name, scale):
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{name}: does not increase")
     return scale
+
+
+def number(token, where):
+    """A finite float from a token of a simulator output file; where names the place for the error."""
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"{where}'{token}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}non-finite value '{token}'")
+    return value
 
 
 def output_lines(path):

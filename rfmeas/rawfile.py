@@ -1,9 +1,8 @@
-import math
 from pathlib import Path
 
 import numpy as np
 
-from .checks import output_lines
+from .checks import number, output_lines
 from .errors import MeasureError
 
 
@@ -37,11 +36,11 @@ def read_raw(path):
 
     # VARIABLES
     names = []
-    for number in range(count):
+    for position in range(count):
         index += 1
         fields = lines[index].strip("\t").split("\t") if index < len(lines) else []
-        if len(fields) < 3 or fields[0] != str(number):
-            raise MeasureError(f"{path}: line {index + 1} is not variable {number}")
+        if len(fields) < 3 or fields[0] != str(position):
+            raise MeasureError(f"{path}: line {index + 1} is not variable {position}")
         names.append(fields[1])
     index += 1
     if index == len(lines) or lines[index] != "Values:":
@@ -59,11 +58,5 @@ def read_raw(path):
         if row[0] != str(point):
             raise MeasureError(f"{path}: point {point} is numbered '{row[0]}'")
         for column, token in enumerate(row[1:]):
-            try:
-                value = float(token)
-            except ValueError:
-                raise MeasureError(f"{path}: '{token}' of '{names[column]}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: '{names[column]}' is not finite")
-            values[point, column] = value
+            values[point, column] = number(token, f"{path}: '{names[column]}': ")
     return names, values

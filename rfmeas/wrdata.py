@@ -1,9 +1,8 @@
-import math
 from pathlib import Path
 
 import numpy as np
 
-from .checks import output_lines
+from .checks import number, output_lines
 from .errors import MeasureError
 
 
@@ -67,13 +66,7 @@ def _columns(path, header):
 
 
 def _number(path, line_number, token):
-    try:
-        value = float(token)
-    except ValueError:
-        raise MeasureError(f"{path}: line {line_number}: '{token}' is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: line {line_number}: non-finite value '{token}'")
-    return value
+    return number(token, f"{path}: line {line_number}: ")
 
 
 def read_wrdata(path, min_rows=1):

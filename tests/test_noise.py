@@ -74,7 +74,7 @@ def test_shares_must_add_up(cases, netlist):
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("noise_garbled.raw", r"'5.000000000000001Z-11' of 'onoise_n.xdut.xesd.xdiodes.xdp1.nsg13_lv_pmos' is not a number"),
+        ("noise_garbled.raw", r"'onoise_n.xdut.xesd.xdiodes.xdp1.nsg13_lv_pmos': '5.000000000000001Z-11' is not a number"),
         ("noise_truncated.raw", "26 numbers, 1 points of 29 variables need 30"),
         ("empty.txt", "empty file"),
         ("ac_good.txt", "no readable variable and point counts"),
