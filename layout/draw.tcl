@@ -333,8 +333,8 @@ proc rf_strips {x y fingers drain_up} {
     return [list $left $right]
 }
 
-# A Metal2 gate lead from an RF device's gate bar (above when side is 1) to a via stack up to TopMetal1 at
-# stack_x, stack_y. The lead's edges sit on the outer edges of two gate contacts' via pads, so it leaves no
+# A Metal2 gate strap from an RF device's gate bar (above when side is 1) to a via stack up to TopMetal1 at
+# stack_x, stack_y. Its edges sit on the outer edges of two gate contacts' via pads, so it leaves no
 # notch in Metal2 beside the bar.
 proc rf_gate {name x y fingers side stack_x stack_y} {
     global rf_finger rf_pitch

@@ -15,14 +15,14 @@ def netlist(cases):
 
 
 def test_known_split(cases, netlist):
-    shares = rfmeas.noise_shares(cases / "noise_split.raw", netlist)
+    shares = rfmeas.noise_shares(cases / "noise_split_raw.txt", netlist)
     assert shares.keys() == EXPECTED.keys()
     for name, value in EXPECTED.items():
         assert shares[name] == pytest.approx(value, abs=1e-6), name
 
 
 def test_parts_left_out(cases):
-    totals, total = device_noise(cases / "noise_split.raw")
+    totals, total = device_noise(cases / "noise_split_raw.txt")
     assert total == pytest.approx(1e-9)
     assert "n.xdut.xcore.x0.nsg13_lv_nmos" in totals
     assert "rsource" in totals and "rsource_thermal" not in totals
@@ -63,22 +63,22 @@ def test_core_without_gate_transistor(cases, tmp_path):
     (tmp_path / "cells.spice").write_text(cells)
     netlist = rfmeas.read_netlist(cases / "noise_run.sp", tmp_path / "cells.spice")
     with pytest.raises(rfmeas.MeasureError, match="no transistor has its gate on GATE"):
-        rfmeas.noise_shares(cases / "noise_split.raw", netlist)
+        rfmeas.noise_shares(cases / "noise_split_raw.txt", netlist)
 
 
 def test_shares_must_add_up(cases, netlist):
     with pytest.raises(rfmeas.MeasureError, match="add up to 204.08%"):
-        rfmeas.noise_shares(cases / "noise_sum_off.raw", netlist)
+        rfmeas.noise_shares(cases / "noise_sum_off_raw.txt", netlist)
 
 
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("noise_garbled.raw", r"'onoise_n.xdut.xesd.xdiodes.xdp1.nsg13_lv_pmos': '5.000000000000001Z-11' is not a number"),
-        ("noise_truncated.raw", "26 numbers, 1 points of 29 variables need 30"),
+        ("noise_garbled_raw.txt", r"'onoise_n.xdut.xesd.xdiodes.xdp1.nsg13_lv_pmos': '5.000000000000001Z-11' is not a number"),
+        ("noise_truncated_raw.txt", "26 numbers, 1 points of 29 variables need 30"),
         ("empty.txt", "empty file"),
         ("ac_good.txt", "no readable variable and point counts"),
-        ("absent.raw", "cannot read"),
+        ("absent_raw.txt", "cannot read"),
     ],
 )
 def test_bad_noise_file(cases, netlist, name, message):
