@@ -1,6 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# draw.tcl adds the resistor marker layers to the GDS with KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
+export PYTHON_EXE
 
 CELLS := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -5,7 +5,7 @@ The IREF pin sat at 0.89 V in the first cut (a scratch power run at tt on the sc
 
 Cause. A single 2 um NMOS switch from IREF to NB dropped 0.26 V at 100 uA.
 
-Fix. The switch is a 4 um NMOS with a PMOS beside it, which drops 0.155 V, and the pin now sits at 0.79 V enabled (iref_volts of the power bench in `signoff run signoff/lerret.toml`, tt, schematic).
+Fix. The switch is a 4 um NMOS with a PMOS beside it, which drops 0.155 V, and the pin sat at 0.79 V enabled (iref_volts of the power bench in `signoff run signoff/lerret.toml`, tt, schematic). With the replica units at 0.8 um it reads 0.75 V in the same row's run on the extracted layout (`.ci/run` on commit aeba8d3).
 
 IREF pin with EN low
 --------------------
