@@ -64,7 +64,7 @@ The noise of each device group at 2.45 GHz, from the rf bench of the same run, a
 | tt | 52.4 % | 21.4 % | 2.5 % | 14.0 % | 4.1 % | 3.5 % | 2.1 % |
 | ff_hot | 46.3 % | 23.5 % | 2.5 % | 15.1 % | 4.8 % | 5.0 % | 2.8 % |
 
-Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10. On the schematic the same design reads NF 3.01 dB and gain 18.16 dB at tt. The extraction sets pre_layout=0, which drops the model's own estimate of layout capacitance in favour of the extracted wiring.
+Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10. On the schematic the same design reads NF 3.01 dB and gain 18.16 dB at tt, and NF 3.63 dB at ff_hot (`signoff sim signoff/lerret.toml rf --corner CORNER --schematic`). The extraction sets pre_layout=0, which drops the model's own estimate of layout capacitance in favour of the extracted wiring.
 
 The kit's junction model has no series or substrate resistance, so the conventional double diode costs almost no noise figure here and its loss is close to the LCD network's. What the LCD buys in this kit is the isolation of the pad susceptance, which keeps the input match steady over the corners.
 
