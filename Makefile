@@ -8,9 +8,9 @@ export PYTHON_EXE
 CELLS := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test typical signoff clean
+.PHONY: all netlists model test typical signoff clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,13 @@ build/netlist/%.spice: design/%.sch design/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# behavioural model, compiled for ngspice
+model: build/model/lerret_tank.osdi
+
+build/model/lerret_tank.osdi: model/lerret_tank.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn cells; Magic stays up after a script error, so it reads /dev/null and each GDS is checked afterwards
 DRAWN := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
@@ -52,10 +59,10 @@ build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_
 test:
 	$(PYTHON) -m pytest -q tests
 
-BENCHES := rf esd zap power function stability
+BENCHES := rf esd zap power function stability model
 
 # one run of each bench at the typical corner, figures in build/signoff/lerret.sim.*/
-typical: netlists layout extracted
+typical: netlists model layout extracted
 	for bench in $(BENCHES); do signoff sim signoff/lerret.toml $$bench --corner tt || exit 1; done
 
 # the whole circuit's benches at three crossings of the ranges, outside CI; writes doc/crossings.rst
@@ -63,7 +70,7 @@ typical: netlists layout extracted
 crossings: netlists layout extracted
 	$(PYTHON) benches/crossings.py
 
-signoff: netlists layout extracted
+signoff: netlists model layout extracted
 	signoff run signoff/lerret.toml
 
 clean:

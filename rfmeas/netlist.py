@@ -126,3 +126,39 @@ def read_netlist(deck, *includes):
         if scope is not None:
             raise MeasureError(f"{path}: .subckt without .ends")
     return Netlist(top, subcircuits)
+
+
+def parent_text(path, cells, _seen=None):
+    """A SPICE parent with its .include lines inlined, less those that define one of cells.
+
+    A command bench uses this to stack the hand-written levels on signoff's own cell netlist.
+    """
+    path = Path(path)
+    seen = set() if _seen is None else _seen
+    if path.resolve() in seen:
+        return ""
+    seen.add(path.resolve())
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from error
+
+    cells = {cell.lower() for cell in cells}
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = (path.parent / words[1].strip("'\"")).resolve()
+            if not target.is_file():
+                raise MeasureError(f"{path}: included file {words[1]} is missing")
+            defined = {
+                found[1].lower()
+                for found in (raw.split() for raw in target.read_text().splitlines())
+                if len(found) > 1 and found[0].lower() == ".subckt"
+            }
+            if defined & cells:
+                continue
+            kept.append(parent_text(target, cells, seen))
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
