@@ -45,6 +45,12 @@ build/gds/%.gds: layout/draw.tcl
 picture: $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON) layout/picture.py doc/layout.png
 
+# the datasheet plots in doc/plots are committed too, so they are remade only when asked for; the script
+# runs signoff sim on the sweep, zap and model benches at tt
+.PHONY: plots
+plots: netlists model layout extracted
+	$(PYTHON) benches/plots.py
+
 # lna_core's extraction with M1 and M2 merged back into multi-finger devices; the extraction reads a copy
 # of its configuration without the extracted key, which would otherwise hand back the merged netlist
 .PHONY: extracted
@@ -69,6 +75,16 @@ typical: netlists model layout extracted
 .PHONY: crossings
 crossings: netlists layout extracted
 	$(PYTHON) benches/crossings.py
+
+# the whole IP's transistor two-tone beside the model's IIP3 at tt, outside CI; writes doc/two-tone.rst
+.PHONY: two-tone
+two-tone: netlists model layout extracted
+	$(PYTHON) benches/two_tone_record.py
+
+# the rf bench with esd_conv in place of esd_lcd, outside CI; writes doc/conv-reference.rst
+.PHONY: conv-reference
+conv-reference: netlists layout extracted
+	$(PYTHON) benches/conv_reference.py
 
 signoff: netlists model layout extracted
 	signoff run signoff/lerret.toml

@@ -21,6 +21,7 @@ Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 .control
 save v(rfin) v(vdd) v(xdut.gate) v(xdut.xclamp.drive)
 tran 20p 150n 0 0.1n
+wrdata zap_wave.txt v(rfin) v(xdut.gate)
 
 meas tran pad_peak_v max v(rfin)
 meas tran gate_stress_v max v(xdut.gate)

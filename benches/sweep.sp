@@ -1,0 +1,45 @@
+lerret-tank gain, match and noise figure at the pad from 2.3 to 2.6 GHz, for the datasheet plots
+.include ../design/lerret_tank.spice
+
+* SUPPLY AND BIAS
+Vsupply vsup 0 {vdd}
+Rsupply vsup vdd 0.5
+Iref 0 iref 100u
+Riref iref 0 1meg
+
+* DIGITAL PINS
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtrim0 trim0_drive 0 {vdd}
+Rtrim0 trim0_drive trim0 1k
+Rtrim1 trim1 0 1k
+
+* RF SOURCE AND LOAD
+Vrf rf_emf 0 dc 0 ac 1
+Rsource rf_emf rfin 50
+Cload out 0 200f
+* the next stage's input noise belongs to the next stage's own noise figure
+Rload out 0 2k noisy=0
+
+Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* SOURCE AT 290 K
+* ngspice runs a resistor given temp= at that value plus 300 K in .noise, so the source is set by dtemp from the run temperature.
+let source_dtemp = 16.85 - $temp
+alter rsource dtemp = $&source_dtemp
+
+* GAIN AND MATCH
+* 5 MHz steps, so 2.40, 2.45 and 2.48 GHz are points of the sweep
+ac lin 61 2.30g 2.60g
+wrdata sweep_ac.txt v(rfin) v(out)
+
+* NOISE
+noise v(out) Vrf lin 61 2.30g 2.60g
+setplot previous
+wrdata sweep_noise.txt inoise_spectrum
+.endc
+.end

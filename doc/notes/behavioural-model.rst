@@ -1,0 +1,51 @@
+Behavioural model and its fit
+=============================
+
+The Verilog-A model (model/lerret_tank.va, compiled by `make model`) has the eight pins of the IP and three parts:
+
+- an input series network from RFIN to VSS, ``Zin = rin + j w lin + 1/(j w cin)``, whose capacitor voltage ``vc`` stands for M1's gate-source voltage;
+- a drain current from OUT to VSS, ``enable (idd + isat tanh(gm vc / isat))``, where ``enable`` rises from 0 to 1 as EN passes half of VDD;
+- an output network from OUT to VDD, ``rout`` in parallel with ``lout`` and ``cout``.
+
+IREF is a 6 kohm resistor to VSS and the trim pins only load their drivers. The model holds the nominal trim code 01, because every fit run is made at that code.
+
+Fit
+---
+
+The model bench (benches/model.py, a command bench of signoff/lerret.toml) runs the whole IP on transistors at the corner, from signoff's own cell netlists, which are the extracted layouts:
+
+- AC from 2.40 to 2.48 GHz in 5 MHz steps, giving the gain against the available voltage and ``Zin`` at the pad;
+- AC with 1 A stepped into OUT and the source at rest, giving the output admittance once the 200 fF and 2 kohm load is taken off;
+- a tone at 2.45 GHz at -40, -24, -20, -16, -12, -8, -4 and 0 dBm available, each run for 12 ns from the operating point and read over its last 12 cycles.
+
+``rin``, ``lin`` and ``cin`` come from a least-squares fit of ``Zin`` at 2.40, 2.45 and 2.48 GHz, and ``rout``, ``lout`` and ``cout`` likewise from the admittance. ``gm`` puts the model's gain on the transistors' in the least-squares sense in dB, and ``isat`` fits the tanh law's compression to the tone sweep. The bench fails when a fitted element is not positive, when the sweep compresses by less than 1 dB, or when the ``isat`` search ends at its edge.
+
+The compiled model is then run through the same AC, a compression sweep around its own 1 dB point and two tones at 2.44 and 2.45 GHz, 20 and 15 dB under that point, each read over 100 ns after 20 ns. The bench also fails when the compiled model's gain is more than 0.05 dB off its own equations, when the two tone levels give intercepts more than 1 dB apart, or when the two-tone intercept is more than 0.5 dB off the tanh law's ``2 isat / gm``.
+
+Results
+-------
+
+From `signoff run signoff/lerret.toml` on commit 363bf1f (SIGNOFF PASS), transistors from the extracted layout:
+
+======== ========== ========== ========== ========== ========== ========== ==========
+corner   gain error band error IIP3       P1dB       P1dB, tr.  gm         isat
+======== ========== ========== ========== ========== ========== ========== ==========
+tt       0.023 dB   0.10 dB    -3.5 dBm   -12.4 dBm  -11.2 dBm  96 mS      10.2 mA
+ss_cold  0.022 dB   0.09 dB    -5.1 dBm   -14.1 dBm  -11.9 dBm  95 mS      8.5 mA
+ss_hot   0.023 dB   0.09 dB    -4.2 dBm   -13.1 dBm  -11.5 dBm  76 mS      8.6 mA
+ff_cold  0.018 dB   0.14 dB    -2.8 dBm   -11.7 dBm  -11.1 dBm  155 mS     11.8 mA
+ff_hot   0.021 dB   0.13 dB    -2.1 dBm   -11.0 dBm  -10.8 dBm  116 mS     11.9 mA
+======== ========== ========== ========== ========== ========== ========== ==========
+
+The gain error is at 2.45 GHz (the model_agreement row) and the band error is the largest over 2.40 to 2.48 GHz. The model's S11 at 2.45 GHz is within 0.1 dB of the transistors' at every corner.
+
+The model's intercept is lower than the transistors'. The transistors hold their gain longer and then compress faster than a tanh (0.19 dB down at -16 dBm, 0.75 dB at -12 dBm, 2.06 dB at -8 dBm at tt), so the fitted law puts its knee about 1 dB early and its intercept, 8.9 dB over its own 1 dB point, a few dB under the transistors' two-tone (doc/two-tone.rst). The iip3 row is therefore judged on a conservative figure.
+
+With RL left out (the planted fault) the gain rises to 35.5 dB, the transistors are 1 dB down at -36 dBm and the model's IIP3 falls to -18.7 dBm at tt, under the specification's -12 dBm (`signoff sim` of the model bench at tt in a patched copy of commit 363bf1f, and the faults check of the sign-off run above).
+
+Failures met
+------------
+
+- The first fit returned a negative series capacitance. The reactance ``a w - b / w`` was solved with ``w`` in rad/s, so the two columns were about 1e20 apart and the least-squares cut-off dropped the smaller one. The columns are now scaled by the band centre.
+- A sweep counter kept as an ngspice vector (``let index``) vanished at each new transient plot, and ``$index.txt`` read as a variable named ``index.txt``. The decks now count with ``set`` and write ``{$index}``.
+- The ``isat`` fit first compared the law's compression from zero drive with the sweep's change from its first point. A unit test whose sweep already compresses at its first point got a wrong ``isat`` back. Both are now taken from the first point. Under the RL fault the -40 dBm point is 0.15 dB under the AC gain, so this matters there.
