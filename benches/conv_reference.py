@@ -1,12 +1,12 @@
 import os
 import re
-import subprocess
 import sys
 import textwrap
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from recorded import commit_name, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 PARENT = Path("design/lerret_tank.spice")
@@ -95,44 +95,7 @@ def write_variant():
 
 # RUNS
 
-def run(config, bench, corner):
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
-    began = time.monotonic()
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return {"failed": f"no result within {TIMEOUT} s", "seconds": TIMEOUT, "figures": {}}
-    output = result.stdout + result.stderr
-    outcome = {"seconds": time.monotonic() - began, "figures": {}}
-
-    line = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
-    if line:
-        for item in line.group(1).split(", "):
-            figure, _, value = item.partition("=")
-            try:
-                outcome["figures"][figure] = float(value)
-            except ValueError:
-                outcome["failed"] = line.group(1)
-                break
-    missing = [figure for figure, *_ in COLUMNS if figure not in outcome["figures"]]
-    if result.returncode != 0 or missing:
-        lines = [text for text in output.splitlines() if text.strip()]
-        outcome.setdefault("failed", lines[-1] if lines else f"exit {result.returncode} with no output")
-
-    netlists = re.search(r"^Not a sign-off\. (.*?); runs in", output, re.M)
-    outcome["netlists"] = netlists.group(1) if netlists else "unknown netlists"
-    return outcome
-
-
 # DOCUMENT
-
-def table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
-
 
 def source_of(netlists):
     if netlists in ("Configured netlists", "Extracted netlists"):
@@ -195,13 +158,12 @@ def main():
         DOC.write_text(HEADER + "\n".join(paragraph(f"No run was made, because the variant could not be written: {error}")))
         sys.exit(f"conv_reference: {error}")
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
-        commit += " plus local changes"
+    commit = commit_name()
 
     # A bench's run folder serves one corner at a time, so each bench runs its corners in turn.
     def corners_of(bench):
-        return [((bench, corner), run(config, bench, corner)) for corner in CORNERS]
+        needed = [figure for figure, *_ in COLUMNS]
+        return [((bench, corner), simulate(config, bench, corner, TIMEOUT, needed)) for corner in CORNERS]
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(case for cases in pool.map(corners_of, [bench for bench, _ in BENCHES]) for case in cases)

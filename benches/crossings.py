@@ -1,9 +1,9 @@
-import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from recorded import commit_name, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 SCRATCH = Path("build/crossings")
@@ -38,57 +38,30 @@ def scratch_copy(config):
     return copy
 
 
-def run(copy, bench, corner):
-    command = ["signoff", "sim", str(copy), bench, "--corner", corner, "--samples", "0"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return {"failed": f"no result within {TIMEOUT} s"}
-    output = result.stdout + result.stderr
-    outcome = {"figures": {}, "rows": {}}
-
-    # FIGURES
-    line = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
-    if line:
-        for item in line.group(1).split(", "):
-            figure, _, value = item.partition("=")
-            try:
-                outcome["figures"][figure] = float(value)
-            except ValueError:
-                outcome["failed"] = line.group(1)
-                break
-    if result.returncode != 0 or not outcome["figures"]:
-        lines = [text for text in output.splitlines() if text.strip()]
-        outcome.setdefault("failed", lines[-1] if lines else f"exit {result.returncode} with no output")
-
-    # ROWS AND NETLISTS
-    for name, verdict in re.findall(rf"^row (\S+), (\w+) .* at {re.escape(corner)}$", output, re.M):
-        outcome["rows"][name] = verdict
-    netlists = re.search(r"^Not a sign-off\. (.*?); runs in", output, re.M)
-    outcome["netlists"] = netlists.group(1) if netlists else "unknown netlists"
-    return outcome
+def benches_of_rows(config):
+    """Benches that a row of the configuration or of its included files reads."""
+    settings = tomllib.loads(config.read_text())
+    read = {row["figure"].split(".")[0] for row in settings.get("spec", [])}
+    included = settings.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        read |= benches_of_rows(Path(path))
+    return read
 
 
 def run_config(config):
     copy = scratch_copy(config)
-    benches = [bench["name"] for bench in tomllib.loads(config.read_text()).get("bench", [])]
+    # benches that no row reads (records and plots) are left out
+    read = benches_of_rows(config)
+    benches = [bench["name"] for bench in tomllib.loads(config.read_text()).get("bench", []) if bench["name"] in read]
 
     def one_bench(bench):
-        return bench, {name: run(copy, bench, name) for name, *_ in CROSSINGS}
+        return bench, {name: simulate(copy, bench, name, TIMEOUT) for name, *_ in CROSSINGS}
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return copy, dict(pool.map(one_bench, benches))
 
 
 # DOCUMENT
-
-def table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
-
 
 def bench_section(bench, outcomes):
     names = [name for name, *_ in CROSSINGS]
@@ -165,9 +138,7 @@ def document(results, commit):
 
 def main():
     SCRATCH.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
-        commit += " with uncommitted changes"
+    commit = commit_name()
 
     results = []
     for config in [CONFIG] + [config for config in CELL_CONFIGS if config.exists()]:

@@ -1,10 +1,9 @@
-import re
-import subprocess
 import sys
 import textwrap
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from recorded import commit_name, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 DOC = Path("doc/two-tone.rst")
@@ -25,43 +24,7 @@ def command(bench):
     return ["signoff", "sim", str(CONFIG), bench, "--corner", CORNER]
 
 
-def run(bench):
-    began = time.monotonic()
-    try:
-        result = subprocess.run(command(bench), capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return {"failed": f"no result within {TIMEOUT} s", "seconds": TIMEOUT, "figures": {}}
-    output = result.stdout + result.stderr
-    outcome = {"seconds": time.monotonic() - began, "figures": {}}
-
-    line = re.search(rf"^{re.escape(bench)} {re.escape(CORNER)}: (.*)$", output, re.M)
-    if line:
-        for item in line.group(1).split(", "):
-            figure, _, value = item.partition("=")
-            try:
-                outcome["figures"][figure] = float(value)
-            except ValueError:
-                outcome["failed"] = line.group(1)
-                break
-    missing = [figure for figure in NEEDED[bench] if figure not in outcome["figures"]]
-    if result.returncode != 0 or missing:
-        lines = [text for text in output.splitlines() if text.strip()]
-        outcome.setdefault("failed", lines[-1] if lines else f"exit {result.returncode} with no output")
-
-    netlists = re.search(r"^Not a sign-off\. (.*?); runs in (\S+)", output, re.M)
-    outcome["netlists"], outcome["folder"] = netlists.groups() if netlists else ("unknown netlists", "unknown")
-    return outcome
-
-
 # DOCUMENT
-
-def table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
-
 
 def layout_source(outcome):
     if outcome["netlists"] in ("Configured netlists", "Extracted netlists"):
@@ -145,12 +108,11 @@ def document(results, commit):
 
 
 def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
-        commit += " plus local changes"
+    commit = commit_name()
 
     with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(NEEDED, pool.map(run, NEEDED)))
+        runs = pool.map(lambda bench: simulate(CONFIG, bench, CORNER, TIMEOUT, NEEDED[bench]), NEEDED)
+        results = dict(zip(NEEDED, runs))
     for bench, outcome in results.items():
         shown = outcome.get("failed") or ", ".join(f"{k}={v:.5g}" for k, v in outcome["figures"].items())
         print(f"{bench} {CORNER}: {shown} ({outcome['seconds']:.0f} s)", flush=True)

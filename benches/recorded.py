@@ -1,0 +1,60 @@
+import re
+import subprocess
+import time
+
+
+def simulate(config, bench, corner, timeout, needed=()):
+    """One `signoff sim` of a bench at one corner, without mismatch samples.
+
+    Returns the printed figures, the rows' verdicts, signoff's words for the netlists, the run folder
+    and the time taken. 'failed' is set when the run fails, prints nothing or misses a needed figure.
+    """
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
+    began = time.monotonic()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        return {"failed": f"no result within {timeout} s", "seconds": timeout, "figures": {}, "rows": {},
+                "netlists": "unknown netlists", "folder": "unknown"}
+    output = result.stdout + result.stderr
+    outcome = {"seconds": time.monotonic() - began, "figures": {}, "rows": {}}
+
+    # FIGURES
+    line = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
+    if line:
+        for item in line.group(1).split(", "):
+            figure, _, value = item.partition("=")
+            try:
+                outcome["figures"][figure] = float(value)
+            except ValueError:
+                outcome["failed"] = line.group(1)
+                break
+    missing = [figure for figure in needed if figure not in outcome["figures"]]
+    if result.returncode != 0 or not outcome["figures"] or missing:
+        lines = [text for text in output.splitlines() if text.strip()]
+        outcome.setdefault("failed", lines[-1] if lines else f"exit {result.returncode} with no output")
+
+    # ROWS AND NETLISTS
+    for name, verdict in re.findall(rf"^row (\S+), (\w+) .* at {re.escape(corner)}$", output, re.M):
+        outcome["rows"][name] = verdict
+    netlists = re.search(r"^Not a sign-off\. (.*?); runs in (\S+)", output, re.M)
+    outcome["netlists"], outcome["folder"] = netlists.groups() if netlists else ("unknown netlists", "unknown")
+    return outcome
+
+
+def table(header, rows):
+    """reStructuredText simple table, with a blank line after it."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def commit_name():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    if not commit:
+        return "an unknown commit"
+    if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
+        commit += " with uncommitted changes"
+    return commit

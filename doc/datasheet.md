@@ -1,0 +1,190 @@
+# lerret-tank datasheet
+
+lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down.
+
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that all six leaf cells are simulated from their extracted layouts, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit CICOMMIT, which runs `signoff run signoff/lerret.toml` at the five corners and 16 mismatch samples and ends SIGNOFF PASS.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| RFIN | in | RF pad, 50 ohm source, DC at 0 V through RPD |
+| OUT | out | cascode drain, DC at VDD through Ld, for a load of 200 fF in parallel with 2 kohm |
+| VDD, VSS | supply | 1.2 V |
+| EN | in | 1.2 V CMOS, high enables |
+| TRIM1, TRIM0 | in | 1.2 V CMOS, mirror ratio code, nominal 01 |
+| IREF | in | 100 uA sunk into the IP |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.20 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| band | 2.40 | 2.45 | 2.48 | GHz |
+| reference current IREF | | 100 | | uA |
+| source impedance, noise at 290 K | | 50 | | ohm |
+| load | | 200 fF in parallel with 2 kohm | | |
+
+The corners pair the slow process with wcs passives at 1.08 V and the fast process with bcs passives at 1.32 V, each at -40 C and 85 C. The digital pins are driven through 1 kohm with 100 ps edges, and the supply has 0.5 ohm in series, in every bench but the zap.
+
+## Performance
+
+Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures are the worst of 2.40 to 2.48 GHz.
+
+| row of the specification | limit | typical (tt) | worst, at corner | margin | source |
+|---|---|---|---|---|---|
+| voltage gain | at least 14 dB | 19.49 dB | 18.72 dB, ff_hot | 4.72 dB | extracted, rf bench |
+| noise figure at the pad, ESD included | at most 4.0 dB | 2.85 dB | 3.43 dB, ff_hot | 0.57 dB | extracted, rf bench (.noise) |
+| noise figure, stretch | at most 3.0 dB at tt | 2.85 dB | | 0.15 dB | extracted, rf bench |
+| S11 | at most -8 dB | -17.2 dB | -16.4 dB, ff_cold | 8.4 dB | extracted, rf bench |
+| insertion loss of the ESD network alone | at most 1.0 dB | 0.33 dB | 0.44 dB, ff_hot | 0.56 dB | extracted, esd bench |
+| ESD diode junctions at the pad's DC bias | at least 600 fF | 770 fF | 681 fF, ff_cold | 81 fF | extracted, esd bench |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 3.32 V | 3.38 V, ss_cold | 1.12 V | extracted, zap bench |
+| supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.59 mW, mismatch sample 11 | 1.41 mW | extracted, power bench |
+| IIP3 | at least -12 dBm at tt | -3.47 dBm | | 8.53 dB | model, model bench |
+| model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.023 dB | 0.023 dB, ss_hot | 0.48 dB | model against extracted, model bench |
+| gain over 16 mismatch samples | at least 14 dB | 19.47 to 19.78 dB | 19.47 dB, sample 5 | 5.47 dB | extracted, rf bench |
+| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.45 | 1.41, ss_cold | 0.41 | extracted, stability bench |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.43 dB | 18.66 dB, ff_hot | 4.66 dB | extracted, function bench (transient) |
+
+Every row is met at every corner it is held at. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
+
+The power row counts VDD and IREF with the IP enabled. Disabled, the IP draws 0.031 uA from VDD at tt (power bench).
+
+![Gain, noise figure and S11 from 2.3 to 2.6 GHz](plots/rf_sweep.png)
+
+### Noise budget
+
+The rf bench prints each device group's share of the output noise at 2.45 GHz.
+
+| corner | source | M1 | Lg | RL | ESD network | M2 | Ls, Ld, bias, rest |
+|---|---|---|---|---|---|---|---|
+| tt | 52.4 % | 21.4 % | 14.0 % | 4.1 % | 3.5 % | 2.5 % | 2.1 % |
+| ff_hot | 46.3 % | 23.5 % | 15.1 % | 4.8 % | 5.0 % | 2.5 % | 2.8 % |
+
+Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10 at 2.45 GHz. On the schematic the same design reads NF 3.01 dB at tt and 3.63 dB at ff_hot (`signoff sim signoff/lerret.toml rf --corner CORNER --schematic` on commit aeba8d3).
+
+### Trim codes
+
+| code (TRIM1 TRIM0) | M1 current | gain at 2.45 GHz | NF at 2.45 GHz | S11 at 2.45 GHz |
+|---|---|---|---|---|
+| 00 | 6.18 mA | 19.28 dB | 2.84 dB | -19.3 dB |
+| 01 (nominal) | 6.74 mA | 19.55 dB | 2.81 dB | -18.6 dB |
+| 10 | 7.45 mA | 19.85 dB | 2.78 dB | -17.8 dB |
+| 11 | 8.36 mA | 20.17 dB | 2.75 dB | -16.8 dB |
+
+These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit 3600774, extracted. The codes are monotonic with steps of 9.2, 10.5 and 12.3 %. Every other figure in this datasheet is at code 01.
+
+## Linearity and the behavioural model
+
+The Verilog-A model (model/lerret_tank.va, built by `make model`) has the IP's eight pins. Its input is a series R, L and C from RFIN to VSS, its drain current is `enable (idd + isat tanh(gm vc / isat))` with `vc` the voltage on that capacitor, and its output is a parallel R, L and C from OUT to VDD. The model bench fits every parameter at each corner from transistor runs of the extracted IP (AC at 2.40, 2.45 and 2.48 GHz and a tone sweep at 2.45 GHz), then runs the compiled model through AC, compression and two tones. The method and the fit's failures are in doc/notes/behavioural-model.rst.
+
+| figure, tt | model | transistors, extracted |
+|---|---|---|
+| gain at 2.45 GHz | 19.58 dB | 19.55 dB |
+| S11 at 2.45 GHz | -18.6 dB | -18.6 dB |
+| input 1 dB compression | -12.4 dBm | -11.2 dBm |
+| IIP3 (2.44 and 2.45 GHz) | -3.5 dBm | +2.3 dBm at -35 dBm tones, +2.0 at -30, +0.9 at -25 |
+
+The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -2.1 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band.
+
+The transistors hold their gain longer than a tanh and then compress faster, so the fitted law puts its knee about 1 dB early and its intercept about 6 dB under the transistors' two-tone. The model is therefore pessimistic for linearity and accurate for small-signal gain and match.
+
+To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the card reads `rin=48.5 lin=2.49n cin=1.30p gm=95.9m isat=10.2m rout=103.9 lout=12.3n cout=209f idd=6.74m`. The model holds trim code 01 and ignores the trim pins.
+
+![Compression of the transistors and the model](plots/model_compression.png)
+
+![Two-tone output of the model](plots/model_two_tone.png)
+
+## ESD protection
+
+Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge), DP1 forward, VDD and the rail clamp. A negative zap to VDD flows through the clamp, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 3.32 V at tt and 3.38 V at ss_cold.
+
+| figure under the zap | tt | worst, at corner |
+|---|---|---|
+| pad peak | 3.32 V | 3.38 V, ss_cold |
+| M1 gate peak | 2.89 V | 2.97 V, ss_cold |
+| clamp gate at 100 ns | 1.04 V | 0.96 V, ff_cold |
+
+M1's gate follows about 87 % of the pad through CB during the edge, so a thin-oxide gate sees close to 3 V for a few nanoseconds and then decays to about 1.1 V by the end of the pulse. At the pulse's end it swings to about -1.5 V and recovers through RB. No row of the specification covers this gate stress, and we have not judged it against an oxide limit. It must be checked on silicon with the 2 kV human-body-model test, which is later work.
+
+![Pad and gate voltage under the zap](plots/zap.png)
+
+### LCD against the conventional double diode
+
+The conventional reference (design/esd_conv.spice) puts the same diodes straight on the pad, with no tanks. Networks alone, between 50 ohm ports (esd bench, main run):
+
+| figure | LCD, tt | conventional, tt | LCD, worst | conventional, worst |
+|---|---|---|---|---|
+| insertion loss | 0.33 dB | 0.42 dB | 0.44 dB, ff_hot | 0.52 dB, ss_hot |
+| noise figure | 0.33 dB | 0.005 dB | 0.53 dB, ff_hot | 0.007 dB, ss_hot |
+| pad susceptance, greatest in band | 3.1 mS | 12.6 mS | 4.4 mS, ss_hot | 14.1 mS, ss_hot |
+
+In the whole IP, with esd_conv in place of esd_lcd (`make conv-reference`, doc/conv-reference.rst, extracted):
+
+| corner | network | NF | gain | S11 |
+|---|---|---|---|---|
+| tt | LCD | 2.85 dB | 19.49 dB | -17.2 dB |
+| tt | conventional | 3.07 dB | 19.26 dB | -8.5 dB |
+| ff_hot | LCD | 3.43 dB | 18.72 dB | -17.0 dB |
+| ff_hot | conventional | 3.62 dB | 18.47 dB | -7.7 dB |
+| ss_hot | LCD | 3.28 dB | 19.13 dB | -19.1 dB |
+| ss_hot | conventional | 3.55 dB | 18.96 dB | -9.6 dB |
+
+The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at ff_hot, and the noise figure is 0.2 to 0.3 dB higher.
+
+## Changes from the 0.25 um CMOS original
+
+The technique comes from a 0.25 um CMOS process with a 2.5 V supply, where Ker and Hsiao measured LCD and DLC structures at 2.7 GHz (Sections 3 and 4). Their preferred LCD design, with 600 fF diodes and a 5.88 nH tank, measured 0.69 dB of loss and 0.63 dB of noise figure.
+
+| item | original | this port | reason |
+|---|---|---|---|
+| structure | LCD and DLC | LCD | In the DLC structure the diodes sit on the pad with the extra capacitance of their deep N-well and N-well junctions, so its noise is higher (Section 4.2). Its DN1 also needs a deep N-well, which forms a parasitic NPN (N+, P-well, deep N-well) that turns on under negative zaps and lowers the ESD level (Section 4.4). |
+| supply | 2.5 V | 1.2 V, 1.08 to 1.32 V | The LNA and the clamp use the kit's thin-oxide sg13_lv devices. The clamp's trigger and driver are sized for the lower rail, and the pad must stay under 4.5 V. |
+| ESD diodes | P+/N-well and N+/P-well STI diodes | drain junctions of gate-tied sg13_lv PMOS and NMOS with long drain diffusions | The kit's MOS junctions carry the current. Only the drain junction conducts, so the gate overlap is kept out of the 600 fF count, and the gates are pins so the esd bench can read the junction alone. |
+| tank | spiral inductor and capacitor, tuned at the operating frequency | lumped inductor with a Q of 10 (6.3 nH) and cap_cmim, tuned near 2.30 GHz | cap_cmim reads 0.9 times its typical value at the bcs corner, so a tank tuned at 2.45 GHz moves above the band and turns inductive in it. Tuned under the band it stays capacitive at every corner. With 6.3 nH the loss of a 2.45 GHz tank stays under the limit (0.75 dB at ff_cold, doc/notes/planted-tank-fault.rst), so the lower tuning is margin, not a fix. |
+| transistors | plain MOS | M1 and M2 on the kit's RF MOSFET model (sg13_lv_rf_nmos, rfmode=1) with 16 um fingers | The RF model adds gate resistance, the substrate and well network and charge per finger. On it, the first cut's 0.5 um fingers lost about 3 dB of noise figure (doc/notes/rf-transistor-model.rst). |
+
+## Power-up and enable
+
+With EN low while VDD ramps from 0 V in 1 us, M2's gate is held low through ENI and its own 2.4 pF to VSS, so no current flows before the inverters can act. The function bench prints the supply current's peak in that window and the time from EN's rise until M1's gate is within 2 % of its final value.
+
+| figure | tt | worst, at corner |
+|---|---|---|
+| supply current peak with EN low during the ramp | 0.004 mA | 0.014 mA, ff_hot |
+| EN rise to gate bias within 2 % | 458 ns | 711 ns, ss_cold |
+| clamp gate during the ramp | 0.17 V | 0.24 V, ss_cold |
+
+With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml).
+
+## Crossings
+
+We ran the whole circuit's benches once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit a7caf3d, extracted, doc/crossings.rst). Every row holds there. The noise figure reaches 3.48 dB at fast, hot and 1.08 V, and the supply power 9.24 mW at fast, cold, 1.32 V and wcs. That last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
+
+## Layout
+
+![Drawn core](layout.png)
+
+The six leaf cells are drawn by layout/draw.tcl with the kit's Magic generators. Each has its own configuration (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on the block alone, all met in the main run. The inductors are lumped models and are not drawn.
+
+| cell | row on the block alone | worst, at corner | limit | area |
+|---|---|---|---|---|
+| esd_diodes | drain junctions of DN1 and DP1 | 681 fF, ff_cold | at least 600 fF | 2961 um2 |
+| esd_tanks | CT1 and CT2 at 2.44 GHz | 689 fF, ff_cold | 675 to 869 fF | 1474 um2 |
+| rail_clamp | VDD with 100 mA stepped in | 1.18 V, ss_hot | at most 2.6 V | 1857 um2 |
+| rail_clamp | clamp current in a 1 us ramp | 0.012 mA, ff_hot | at most 0.05 mA | |
+| lna_core | core gain at 2.45 GHz | 19.48 dB, ff_hot | at least 15 dB | 9305 um2 |
+| bias_mirror | M1 copy current at code 01 | 6.37 to 7.05 mA | 5 to 8.2 mA | 3004 um2 |
+| enable_ctl | supply current with EN low | 0.006 uA, ff_hot | at most 50 uA | 162 um2 |
+
+These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives.
+
+## Open items and figures out of reach
+
+- signoff's extraction splits M1 and M2 into one-finger devices, and the RF model card counts its gate resistance and charge terms once per device. The split reads NF 2.11 dB at tt against 2.85 dB with the fingers merged. Every configuration therefore simulates lna_core from build/extracted/lna_core_merged.spice (`make extracted`), which signoff checks against the schematic. This stays open in signoff/pending as a tool finding.
+- The first trim step is 9.2 %, under the 10 % that the bias design aimed at. No row of the specification binds it.
+- The model's IIP3 is 5.8 dB under the transistors' at tt, as explained above.
+- The 2 kV human-body-model discharge bench and the distributed-diode wideband variant are later work and are not built.
+
+All plots in this datasheet except the layout are made by `make plots` (benches/plots.py), and each names its run in its footer. The layout picture is made by `make picture`.
