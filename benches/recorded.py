@@ -3,13 +3,17 @@ import subprocess
 import time
 
 
+def sim_command(config, bench, corner):
+    return ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
+
+
 def simulate(config, bench, corner, timeout, needed=()):
     """One `signoff sim` of a bench at one corner, without mismatch samples.
 
     Returns the printed figures, the rows' verdicts, signoff's words for the netlists, the run folder
     and the time taken. 'failed' is set when the run fails, prints nothing or misses a needed figure.
     """
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
+    command = sim_command(config, bench, corner)
     began = time.monotonic()
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
@@ -52,9 +56,11 @@ def table(header, rows):
 
 
 def commit_name():
+    """HEAD, and whether the tree differs from it outside doc/, where the recorded runs write."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     if not commit:
         return "an unknown commit"
-    if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip():
+    changes = ["git", "status", "--porcelain", "--", ".", ":!doc"]
+    if subprocess.run(changes, capture_output=True, text=True).stdout.strip():
         commit += " with uncommitted changes"
     return commit

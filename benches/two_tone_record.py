@@ -3,7 +3,7 @@ import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, simulate, table
+from recorded import commit_name, sim_command, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 DOC = Path("doc/two-tone.rst")
@@ -18,10 +18,6 @@ NEEDED = {
                 + [f"im3_slope_{number}" for number in range(1, LEVELS)],
     "model": ["iip3_dbm", "p1db_dbm", "transistor_p1db_dbm"],
 }
-
-
-def command(bench):
-    return ["signoff", "sim", str(CONFIG), bench, "--corner", CORNER]
 
 
 # DOCUMENT
@@ -100,7 +96,7 @@ def document(results, commit):
         "The transistor run is benches/two_tone.sp with benches/two_tone_post.py. The model figures come from "
         "the model bench (benches/model.py), which fits the model to transistor runs at the corner and then "
         "simulates the compiled Verilog-A model. The two benches ran side by side:")
-    lines += [f"    {' '.join(command(bench))}" for bench in results]
+    lines += [f"    {' '.join(sim_command(CONFIG, bench, CORNER))}" for bench in results]
     lines += [""]
     lines += paragraph("Each bench's run folder is named in its output: "
                        + ", ".join(f"{outcome['folder']} ({bench})" for bench, outcome in results.items()) + ".")
