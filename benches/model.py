@@ -8,8 +8,8 @@ import numpy as np
 
 import rfmeas
 from rfmeas import modelfit
-from rfmeas.compression import compression_db, input_compression_dbm
-from rfmeas.intercept import available_dbm, emf_amplitude, input_intercept_dbm, two_tone_products
+from rfmeas.compression import input_compression_dbm
+from rfmeas.intercept import emf_amplitude, input_intercept_dbm, two_tone_products
 from rfmeas.netlist import parent_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +30,7 @@ EMF = 1.0  # AC source magnitude in both decks
 TRANSISTOR_DBM = (-40, -24, -20, -16, -12, -8, -4, 0)
 TRANSISTOR_STOP = 12e-9
 WINDOW_CYCLES = 12
+SETTLE_TOLERANCE_DB = 0.05  # between the two halves of the window
 
 # MODEL SWEEPS
 # Placed around the fitted law's own 1 dB point; the two tones sit 15 and 20 dB under it.
@@ -109,6 +110,13 @@ def tone_gain_db(path, amplitude):
     period = 1.0 / F0
     start = time[-1] - WINDOW_CYCLES * period
     whole = rfmeas.tone_amplitude(time, out, F0, start, WINDOW_CYCLES)
+
+    # SETTLING
+    half = WINDOW_CYCLES // 2
+    first = rfmeas.tone_amplitude(time, out, F0, start, half)
+    second = rfmeas.tone_amplitude(time, out, F0, start + half * period, half)
+    if abs(20 * math.log10(second / first)) > SETTLE_TOLERANCE_DB:
+        fail(f"{path.name}: the tone moves by more than {SETTLE_TOLERANCE_DB} dB across the window")
     return 20 * math.log10(whole / (amplitude / 2)), table
 
 

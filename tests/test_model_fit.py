@@ -6,7 +6,6 @@ from scipy.integrate import quad
 
 import rfmeas
 from rfmeas import modelfit
-from rfmeas.compression import input_compression_dbm
 from rfmeas.intercept import emf_amplitude, input_intercept_dbm, two_tone_products
 from rfmeas.netlist import parent_text
 
