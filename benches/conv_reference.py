@@ -1,12 +1,11 @@
 import os
 import re
 import sys
-import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, simulate, table
+from recorded import commit_name, paragraph, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 PARENT = Path("design/lerret_tank.spice")
@@ -93,8 +92,6 @@ def write_variant():
     return config
 
 
-# RUNS
-
 # DOCUMENT
 
 def source_of(netlists):
@@ -103,10 +100,6 @@ def source_of(netlists):
                if cell.get("extracted")]
         return "the extracted layout of every leaf cell" + (", with " + ", ".join(own) if own else "")
     return f"netlists that signoff named as follows: {netlists}"
-
-
-def paragraph(text):
-    return textwrap.wrap(text, 105, break_on_hyphens=False) + [""]
 
 
 def document(results, commit, config):

@@ -1,5 +1,6 @@
 import re
 import subprocess
+import textwrap
 import time
 
 
@@ -53,6 +54,10 @@ def table(header, rows):
     lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return lines + [rule, ""]
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 105, break_on_hyphens=False) + [""]
 
 
 def commit_name():

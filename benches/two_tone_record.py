@@ -1,9 +1,8 @@
 import sys
-import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, sim_command, simulate, table
+from recorded import commit_name, paragraph, sim_command, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 DOC = Path("doc/two-tone.rst")
@@ -55,10 +54,6 @@ def rows_of(results):
         rows.append(["input P1dB", f"{figures['transistor_p1db_dbm']:.2f} dBm",
                      f"transistors, {layout_source(model)}"])
     return rows
-
-
-def paragraph(text):
-    return textwrap.wrap(text, 105, break_on_hyphens=False) + [""]
 
 
 def document(results, commit):
