@@ -44,31 +44,28 @@ def _reactance_fit(omega, values, name):
     return a, b
 
 
+def _fit_network(freq, values, name, kind):
+    """Mean real part, and a and b of the imaginary part a w - b / w, from a few frequencies."""
+    freq = increasing(f"{name} frequencies", freq)
+    values = finite(f"{name} {kind}", values)
+    same_length(freq=freq, values=values)
+    if freq.size < 3:
+        raise MeasureError(f"{name} fit: {freq.size} frequencies, at least 3 needed")
+    real = float(np.mean(values.real))
+    if not real > 0:
+        raise MeasureError(f"{name} fit: the real part {real:.3g} is not positive")
+    return (real,) + _reactance_fit(2 * np.pi * freq, values.imag, f"{name} fit")
+
+
 def fit_series_rlc(freq, impedance):
     """Series R, L and C from an impedance at a few frequencies."""
-    freq = increasing("input frequencies", freq)
-    impedance = finite("input impedance", impedance)
-    same_length(freq=freq, impedance=impedance)
-    if freq.size < 3:
-        raise MeasureError(f"input fit: {freq.size} frequencies, at least 3 needed")
-    resistance = float(np.mean(impedance.real))
-    if not resistance > 0:
-        raise MeasureError(f"input fit: series resistance {resistance:.3g} ohm is not positive")
-    inductance, elastance = _reactance_fit(2 * np.pi * freq, impedance.imag, "input fit")
+    resistance, inductance, elastance = _fit_network(freq, impedance, "input", "impedance")
     return resistance, inductance, 1.0 / elastance
 
 
 def fit_parallel_rlc(freq, admittance):
     """Parallel R, L and C from an admittance at a few frequencies."""
-    freq = increasing("output frequencies", freq)
-    admittance = finite("output admittance", admittance)
-    same_length(freq=freq, admittance=admittance)
-    if freq.size < 3:
-        raise MeasureError(f"output fit: {freq.size} frequencies, at least 3 needed")
-    conductance = float(np.mean(admittance.real))
-    if not conductance > 0:
-        raise MeasureError(f"output fit: conductance {conductance:.3g} S is not positive")
-    capacitance, reciprocal_inductance = _reactance_fit(2 * np.pi * freq, admittance.imag, "output fit")
+    conductance, capacitance, reciprocal_inductance = _fit_network(freq, admittance, "output", "admittance")
     return 1.0 / conductance, 1.0 / reciprocal_inductance, capacitance
 
 

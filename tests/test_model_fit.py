@@ -38,6 +38,19 @@ def test_capacitive_slope_is_no_series_network():
         modelfit.fit_series_rlc(FREQ, impedance)
 
 
+def test_negative_resistance_fails():
+    impedance = modelfit.input_impedance(FREQ, -5.0, KNOWN.lin, KNOWN.cin)
+    with pytest.raises(rfmeas.MeasureError, match="real part"):
+        modelfit.fit_series_rlc(FREQ, impedance)
+
+
+def test_garbled_admittance_fails():
+    admittance = modelfit.output_admittance(FREQ, KNOWN.rout, KNOWN.lout, KNOWN.cout)
+    admittance[1] = np.nan
+    with pytest.raises(rfmeas.MeasureError, match="NaN"):
+        modelfit.fit_parallel_rlc(FREQ, admittance)
+
+
 def test_too_few_frequencies_fail():
     impedance = modelfit.input_impedance(FREQ[:2], KNOWN.rin, KNOWN.lin, KNOWN.cin)
     with pytest.raises(rfmeas.MeasureError, match="at least 3"):
