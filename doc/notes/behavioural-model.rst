@@ -25,7 +25,7 @@ The compiled model is then run through the same AC, a compression sweep around i
 Results
 -------
 
-From `signoff run signoff/lerret.toml` on commit 363bf1f (SIGNOFF PASS), transistors from the extracted layout:
+From `signoff run signoff/lerret.toml` in `.ci/run` on a clean clone of commit 0798598 (SIGNOFF PASS), transistors from the extracted layout:
 
 ======== ========== ========== ========== ========== ========== ========== ==========
 corner   gain error band error IIP3       P1dB       P1dB, tr.  gm         isat
@@ -41,7 +41,7 @@ The gain error is at 2.45 GHz (the model_agreement row) and the band error is th
 
 The model's intercept is lower than the transistors'. The transistors hold their gain longer and then compress faster than a tanh (0.19 dB down at -16 dBm, 0.75 dB at -12 dBm, 2.06 dB at -8 dBm at tt), so the fitted law puts its knee about 1 dB early and its intercept, 8.9 dB over its own 1 dB point, a few dB under the transistors' two-tone (doc/two-tone.rst). The iip3 row is therefore judged on a conservative figure.
 
-With RL left out (the planted fault) the gain rises to 35.5 dB, the transistors are 1 dB down at -36 dBm and the model's IIP3 falls to -18.7 dBm at tt, under the specification's -12 dBm (`signoff sim` of the model bench at tt in a patched copy of commit 363bf1f, and the faults check of the sign-off run above).
+With RL left out (the planted fault) the gain rises to 35.5 dB, the transistors are 1 dB down at -36 dBm and the model's IIP3 falls to -18.7 dBm at tt, under the specification's -12 dBm (`signoff sim` of the model bench at tt in a patched copy of commit 363bf1f). The faults check of the sign-off run above also catches it.
 
 Failures met
 ------------
