@@ -23,6 +23,7 @@ F0 = 2.45e9
 FIT_FREQUENCIES = (2.40e9, 2.45e9, 2.48e9)
 LOAD_R, LOAD_C = 2e3, 200e-15
 EMF = 1.0  # AC source magnitude in both decks
+IREF = 100e-6  # bench reference current in both decks
 
 # TRANSISTOR SWEEP
 # The first point is the small-signal reference. The bias shifts slowly under a large tone (RB with CB),
@@ -157,14 +158,16 @@ def transistor_runs(env):
         gain_db, table = tone_gain_db(folder / f"transistor_tone_{index}.txt", amplitude)
         gains.append(gain_db)
         if index == 0:
+            window = table.scale >= table.scale[-1] - WINDOW_CYCLES / F0
             supply = -table["i(vsupply)"] - table["v(out)"] / LOAD_R
-            idd = float(np.mean(supply[table.scale >= table.scale[-1] - WINDOW_CYCLES / F0]))
-    return freq, v_in, impedance, admittance, gain, np.array(gains), idd
+            idd = float(np.mean(supply[window]))
+            riref = float(np.mean(table["v(iref)"][window])) / IREF
+    return freq, v_in, impedance, admittance, gain, np.array(gains), idd, riref
 
 
 # FIT
 
-def fit(freq, impedance, admittance, gain, sweep_gain_db, idd):
+def fit(freq, impedance, admittance, gain, sweep_gain_db, idd, riref):
     at = pick(freq, FIT_FREQUENCIES)
     rin, lin, cin = modelfit.fit_series_rlc(freq[at], impedance[at])
     rout, lout, cout = modelfit.fit_parallel_rlc(freq[at], admittance[at])
@@ -173,7 +176,7 @@ def fit(freq, impedance, admittance, gain, sweep_gain_db, idd):
     )
     drive = abs(modelfit.control_per_emf(F0, rin, lin, cin))
     isat, rms = modelfit.fit_saturation(TRANSISTOR_DBM, sweep_gain_db, gm, drive)
-    return modelfit.ModelParameters(rin, lin, cin, gm, isat, rout, lout, cout, idd), drive, rms
+    return modelfit.ModelParameters(rin, lin, cin, gm, isat, rout, lout, cout, idd, riref), drive, rms
 
 
 # MODEL
@@ -227,8 +230,8 @@ def main():
     env = environment()
     write_spiceinit(env["dir"])
     try:
-        freq, v_in, impedance, admittance, gain, sweep_gain, idd = transistor_runs(env)
-        parameters, drive, fit_rms = fit(freq, impedance, admittance, gain, sweep_gain, idd)
+        freq, v_in, impedance, admittance, gain, sweep_gain, idd, riref = transistor_runs(env)
+        parameters, drive, fit_rms = fit(freq, impedance, admittance, gain, sweep_gain, idd, riref)
         model_v_in, model_gain, sweep, model_sweep_gain, intercepts = model_runs(env, parameters, drive, freq)
 
         at = pick(freq, [F0])[0]
@@ -272,6 +275,7 @@ def main():
         "fit_lout_nh": parameters.lout * 1e9,
         "fit_cout_ff": parameters.cout * 1e15,
         "fit_idd_ma": parameters.idd * 1e3,
+        "fit_riref_kohm": parameters.riref * 1e-3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -29,10 +29,12 @@ module lerret_tank(rfin, out, vdd, vss, en, trim1, trim0, iref);
     parameter real lout = 10e-9 from (0:inf);
     parameter real cout = 300e-15 from [0:inf);
 
-    // PINS
-    parameter real en_width = 0.05 from (0:inf);   // V, soft enable threshold at half the supply
+    // BIAS PIN
     parameter real riref = 6e3 from (0:inf);        // the replica diode as a resistor at 100 uA
-    parameter real rlogic = 1e9 from (0:inf);       // CMOS inputs
+
+    // LOGIC PINS
+    localparam real en_width = 0.05;                // V, soft enable threshold at half the supply
+    localparam real rlogic = 1e9;                   // CMOS inputs
 
     real enable;
 

@@ -24,6 +24,7 @@ class ModelParameters:
     lout: float
     cout: float
     idd: float  # supply current when enabled, A
+    riref: float  # IREF pin voltage over its current, ohm
 
     def card(self, name="lerret"):
         values = " ".join(f"{field.name}={getattr(self, field.name):.9g}" for field in fields(self))
@@ -102,7 +103,7 @@ def fit_transconductance(freq, gain, rin, lin, cin, rout, lout, cout, load_admit
     same_length(freq=freq, gain=gain)
     if np.any(gain == 0):
         raise MeasureError("gm fit: zero gain")
-    unit = ModelParameters(rin, lin, cin, 1.0, 1.0, rout, lout, cout, 0.0)
+    unit = ModelParameters(rin, lin, cin, 1.0, 1.0, rout, lout, cout, 0.0, 1.0)
     shape = np.abs(model_gain(freq, unit, load_admittance, rs))
     return float(np.exp(np.mean(np.log(np.abs(gain) / shape))))
 

@@ -13,7 +13,8 @@ FREQ = np.array([2.40e9, 2.45e9, 2.48e9])
 DRIVE = 0.5  # control volts per EMF volt at the input resonance
 LOAD = 1 / 2e3 + 2j * np.pi * FREQ * 200e-15
 KNOWN = modelfit.ModelParameters(
-    rin=45.0, lin=2.5e-9, cin=1.3e-12, gm=0.09, isat=0.01, rout=110.0, lout=12e-9, cout=0.2e-12, idd=6.7e-3
+    rin=45.0, lin=2.5e-9, cin=1.3e-12, gm=0.09, isat=0.01, rout=110.0, lout=12e-9, cout=0.2e-12, idd=6.7e-3,
+    riref=6.5e3,
 )
 
 
@@ -136,7 +137,7 @@ def test_expanding_sweep_fails():
 def test_model_card_names_every_parameter():
     card = KNOWN.card()
     assert card.startswith(".model lerret lerret_tank ")
-    for name in ("rin", "lin", "cin", "gm", "isat", "rout", "lout", "cout", "idd"):
+    for name in ("rin", "lin", "cin", "gm", "isat", "rout", "lout", "cout", "idd", "riref"):
         assert f" {name}=" in card
 
 

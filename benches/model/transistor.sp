@@ -28,7 +28,7 @@ Xdut rfin out vdd 0 en trim1 trim0 iref @TOP@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(out) i(vsupply)
+save v(rfin) v(out) v(iref) i(vsupply)
 
 * GAIN AND INPUT IMPEDANCE
 ac lin 17 2.40g 2.48g
@@ -47,7 +47,7 @@ set index = 0
 foreach amplitude @AMPLITUDES@
   alter @vrf[sin] = [ 0 $amplitude 2.45g ]
   tran 5p @TRAN_STOP@ 0 5p
-  wrdata transistor_tone_{$index}.txt v(out) i(vsupply)
+  wrdata transistor_tone_{$index}.txt v(out) v(iref) i(vsupply)
   let next = $index + 1
   set index = "$&next"
 end
