@@ -7,7 +7,7 @@ The Verilog-A model (model/lerret_tank.va, compiled by `make model`) has the eig
 - a drain current from OUT to VSS, ``enable (idd + isat tanh(gm vc / isat))``, where ``enable`` rises from 0 to 1 as EN passes half of VDD;
 - an output network from OUT to VDD, ``rout`` in parallel with ``lout`` and ``cout``.
 
-IREF is a 6 kohm resistor to VSS and the trim pins only load their drivers. The model holds the nominal trim code 01, because every fit run is made at that code.
+IREF is a resistor to VSS, fitted to the pin voltage at 100 uA, and EN and the trim pins only load their drivers. The model holds the nominal trim code 01, because every fit run is made at that code.
 
 Fit
 ---
@@ -18,7 +18,7 @@ The model bench (benches/model.py, a command bench of signoff/lerret.toml) runs 
 - AC with 1 A stepped into OUT and the source at rest, giving the output admittance once the 200 fF and 2 kohm load is taken off;
 - a tone at 2.45 GHz at -40, -24, -20, -16, -12, -8, -4 and 0 dBm available, each run for 12 ns from the operating point and read over its last 12 cycles.
 
-``rin``, ``lin`` and ``cin`` come from a least-squares fit of ``Zin`` at 2.40, 2.45 and 2.48 GHz, and ``rout``, ``lout`` and ``cout`` likewise from the admittance. ``gm`` puts the model's gain on the transistors' in the least-squares sense in dB, and ``isat`` fits the tanh law's compression to the tone sweep. The bench fails when a fitted element is not positive, when the sweep compresses by less than 1 dB, or when the ``isat`` search ends at its edge.
+``idd`` and ``riref`` come from the supply current and the IREF voltage of the smallest tone run. ``rin``, ``lin`` and ``cin`` come from a least-squares fit of ``Zin`` at 2.40, 2.45 and 2.48 GHz, and ``rout``, ``lout`` and ``cout`` likewise from the admittance. ``gm`` puts the model's gain on the transistors' in the least-squares sense in dB, and ``isat`` fits the tanh law's compression to the tone sweep. The bench fails when a fitted element is not positive, when the sweep compresses by less than 1 dB, or when the ``isat`` search ends at its edge.
 
 The compiled model is then run through the same AC, a compression sweep around its own 1 dB point and two tones at 2.44 and 2.45 GHz, 20 and 15 dB under that point, each read over 100 ns after 20 ns. The bench also fails when the compiled model's gain is more than 0.05 dB off its own equations, when the two tone levels give intercepts more than 1 dB apart, or when the two-tone intercept is more than 0.5 dB off the tanh law's ``2 isat / gm``.
 

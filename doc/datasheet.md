@@ -91,7 +91,7 @@ The model figures come from the model bench in the main run. The transistor inte
 
 The transistors hold their gain longer than a tanh and then compress faster, so the fitted law puts its knee about 1 dB early and its intercept about 6 dB under the transistors' two-tone. The model is therefore pessimistic for linearity and accurate for small-signal gain and match.
 
-To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the card reads `rin=48.5 lin=2.49n cin=1.30p gm=95.9m isat=10.2m rout=103.9 lout=12.3n cout=209f idd=6.74m`. The model holds trim code 01 and ignores the trim pins.
+To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the card reads `rin=48.5 lin=2.49n cin=1.30p gm=95.9m isat=10.2m rout=103.9 lout=12.3n cout=209f idd=6.74m riref=7.49k` (`signoff sim signoff/lerret.toml model --corner tt` on commit 33e74eb). The model holds trim code 01 and ignores the trim pins.
 
 ![Compression of the transistors and the model](plots/model_compression.png)
 
