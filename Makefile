@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists model test typical signoff clean
 
-all: netlists model
+all: netlists model layout extracted
 
 netlists: $(NETLISTS)
 
@@ -65,7 +65,7 @@ build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_
 test:
 	$(PYTHON) -m pytest -q tests
 
-BENCHES := rf esd zap power function stability model
+BENCHES := rf esd zap power function stability model hbm_ps hbm_ns hbm_pd hbm_nd hbm_rail
 
 # one run of each bench at the typical corner, figures in build/signoff/lerret.sim.*/
 typical: netlists model layout extracted
@@ -86,8 +86,23 @@ two-tone: netlists model layout extracted
 conv-reference: netlists layout extracted
 	$(PYTHON) benches/conv_reference.py
 
+# every 2 kV mode at every corner, outside CI; writes doc/hbm.rst
+.PHONY: hbm
+hbm: netlists layout extracted
+	$(PYTHON) benches/hbm_record.py
+
+# every configuration, as CI runs them; a verdict other than PASS or OPEN fails the target
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 signoff: netlists model layout extracted
-	signoff run signoff/lerret.toml
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  case "$$(tail -n 1 build/signoff-$$name.log)" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "sign-off of $$config ended: $$(tail -n 1 build/signoff-$$name.log)"; status=1 ;; \
+	  esac; \
+	done; exit $$status
 
 clean:
 	rm -rf build
