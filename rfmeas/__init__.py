@@ -1,5 +1,6 @@
 from .band import in_band, worst
 from .errors import MeasureError
+from .hbm import HbmFigures, check_hbm, hbm_figures, hbm_figures_from_file, hbm_violations
 from .netlist import read_netlist
 from .noise import noise_shares
 from .post import run_folder, run_post
@@ -29,4 +30,9 @@ __all__ = [
     "read_netlist",
     "noise_shares",
     "settled_time",
+    "HbmFigures",
+    "hbm_figures",
+    "hbm_figures_from_file",
+    "hbm_violations",
+    "check_hbm",
 ]
