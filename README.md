@@ -83,7 +83,7 @@ The specification names OpenVAF. The machine's `openvaf` is the OpenVAF-reloaded
 | model/ | the behavioural model in Verilog-A |
 | layout/ | draw.tcl, the Magic script that draws the six leaf cells, the RF finger merge and the picture script |
 | benches/ | ngspice decks, the post scripts that turn their output into figures, the model bench and the scripts of the recorded runs and plots |
-| rfmeas/ | Python measurement code on scikit-rf: S-parameters, gain, noise figure, mu, tone amplitude, two-tone intercept, compression, the model fit, noise shares, settling |
+| rfmeas/ | Python measurement code on scikit-rf: S-parameters, gain, noise figure, mu, tone amplitude, two-tone intercept, compression, the model fit, noise shares, settling, the human-body-model discharge waveform |
 | tests/ | pytest tests of rfmeas and the finger merge, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the whole circuit and of each cell, the locked limits and the list of open items |
 | doc/ | datasheet, design review, recorded runs, plots, layout picture and design notes |
