@@ -19,14 +19,14 @@ meas tran dn1_drain_gate_v max dn1_drain_gate
 meas tran dp1_drain_gate_v max dp1_drain_gate
 
 * JUNCTION CURRENT PER UM OF DRAIN PERIMETER
-* Each ESD diode is read through its tank inductor, whose CT passes under 1 mA of the discharge. Lg's
-* current bounds both secondary diodes, because M1's gate and Cex take the rest of it.
+* Each ESD diode carries its tank inductor's current and its CT's, taken at CT's typical 0.76 pF. Lg's
+* current is read for both secondary diodes, and M1's gate and Cex take a share of it.
 * Perimeters are the schematics' pd times the instance count: DN1 4 x 36 um, DP1 4 x 60 um.
-let lt1 = abs(l.xdut.xesd.xlt1.lser#branch)
-let lt2 = abs(l.xdut.xesd.xlt2.lser#branch)
+let dp1 = abs(l.xdut.xesd.xlt1.lser#branch + 0.76p * deriv(v(rfin) - v(xdut.xesd.ap)))
+let dn1 = abs(l.xdut.xesd.xlt2.lser#branch + 0.76p * deriv(v(rfin) - v(xdut.xesd.kn)))
 let lg = abs(l.xdut.xlg.lser#branch)
-meas tran dp1_peak_a max lt1
-meas tran dn1_peak_a max lt2
+meas tran dp1_peak_a max dp1
+meas tran dn1_peak_a max dn1
 meas tran gate_peak_a max lg
 let dp1_ma_per_um = dp1_peak_a * 1000 / 240
 let dn1_ma_per_um = dn1_peak_a * 1000 / 144

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model. R17 to R24 come from a third review, made when every row of the specification was met on the extracted layouts, which read the plan for the 2 kV human-body model and the distributed-diode variant against a scratch 2 kV run of the extracted IP at tt.
 
 .. list-table::
    :header-rows: 1
@@ -93,5 +93,46 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - The function post script fails when the gate has not settled within 2 % before the tone.
      - function_tt and function rows at every corner.
+
+   * - R17
+     - A 2 kV human-body-model discharge (100 pF, 1.5 kohm, 7.5 uH, 1 pF, VDD floating) on the extracted IP at tt puts 18.3 V on the pad and 14.4 V on M1's gate with the pad positive to VSS, and VDD reaches 4.57 V and is still 3.58 V at 300 ns. LT's 9.7 ohm drops about 11.6 V at 1.2 A, CB couples the pad to the gate, and the clamp's 100 ns trigger and 300 um BigFET were sized for the 8 V pulse.
+     - high
+     - Secondary diodes at M1's gate to both rails (gate_diodes), and a rail clamp for 1.5 A that stays on for at least 500 ns.
+     - hbm_gate and hbm_rail rows of signoff/lerret.toml, PS and ND at every corner and NS, PD and the rail mode at tt; hbm_clamp_v and clamp_on rows of signoff/rail_clamp.toml at six corners; every mode at every corner in ``make hbm`` (doc/hbm.rst).
+   * - R18
+     - The kit's MOS junction current turns linear above IMAX (1.54 mA NMOS, 1.66 mA PMOS per instance), so each instance adds 16 to 17 ohm at ESD currents, and the models have no breakdown or snapback. A 4.5 V row on the pad or an ESD diode's drain would follow the instance count, not the silicon, and cannot be met even with LT at 2 nH.
+     - high
+     - Rows bind only M1's gate to source, VDD to VSS and the current per um of junction. The pad and the ESD drains are printed, and the datasheet states the IMAX and snapback limits beside them.
+     - hbm benches print pad_peak_v, dn1_drain_gate_v and dp1_drain_gate_v; datasheet ESD section.
+   * - R19
+     - A distributed line of four identical full sections gives S11 of -8.7 dB at 10 GHz against the variant's -10 dB, and three sections with half ends give about 400 fF of junction at ff_cold against 600 fF.
+     - medium
+     - Pad, C/2, L, C, L, C, L, C, L, C/2, with esd_section drawn at C/2 and repeated at the inner nodes.
+     - Not built yet. The variant is listed in signoff/pending (esd_section, lerret_wide).
+   * - R20
+     - Five 2 kV modes at five corners, at about 200 s a run, add about 27 minutes to CI.
+     - medium
+     - PS and ND, the paper's critical modes (Section 4.4), run at every corner in CI, and NS, PD and the rail mode at tt. The full matrix is ``make hbm``, recorded outside CI.
+     - CI's printed bench times; doc/hbm.rst.
+   * - R21
+     - A smaller LT (2 or 3 nH with CT of 1.6 to 2.4 pF) fails the tank_cap row of esd_tanks at every corner, and with 2 nH the stretch noise figure at tt moves from 2.85 dB to about 3.08 dB. By R18 it would not bring the pad under 4.5 V anyway.
+     - medium
+     - Not taken. LT stays 6.3 nH.
+     - tank_cap row of signoff/esd_tanks.toml and nf_stretch.
+   * - R22
+     - The clamp's ramp current (0.012 mA at ff_hot with 300 um) scaled to a 1500 um BigFET of the same device is about 0.06 mA, over the 0.05 mA ramp row.
+     - low
+     - The BigFET's length is chosen with the ramp row at every corner and at its crossing.
+     - ramp_current row of signoff/rail_clamp.toml at six corners.
+   * - R23
+     - ``make`` built the netlists and the model only, so ``signoff run`` after it failed for want of the layout and the merged extraction, and ``make signoff`` ran lerret.toml but not the cell configurations.
+     - low
+     - The default target builds everything that the configurations read, and ``make signoff`` runs every configuration, as CI does through it.
+     - .ci/run calls ``make`` and ``make signoff`` in a clean clone.
+   * - R24
+     - .ci/run installed the package editable into the machine's Python, so a CI run in a clone pointed the working tree's rfmeas at the clone.
+     - low
+     - CI installs into a virtual environment under build/.
+     - .ci/run.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.
