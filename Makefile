@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export PYTHON_EXE
 
-CELLS := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
+CELLS := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl gate_diodes
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists model test typical signoff clean
@@ -29,7 +29,7 @@ build/model/lerret_tank.osdi: model/lerret_tank.va
 	openvaf $< -o $@
 
 # drawn cells; Magic stays up after a script error, so it reads /dev/null and each GDS is checked afterwards
-DRAWN := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl
+DRAWN := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl gate_diodes
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds)

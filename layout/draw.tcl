@@ -186,6 +186,53 @@ proc draw_esd_diodes {} {
     write_cell esd_diodes
 }
 
+# GATE_DIODES
+# Each diode is four one-finger devices in one row, sources at both ends and in the middle, so that each drain
+# strip is shared by two gates. The gates and sources go to the row's own ring, the drains to G on Metal2.
+
+set gate_diode_finger 1.0    ;# w of DG1 and DG2
+
+proc gate_diode_row {device prefix y0} {
+    global gate_diode_finger finger_pitch
+    set common [list w $gate_diode_finger l 0.13 nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
+    for {set unit 0} {$unit < 4} {incr unit} {
+        # the generator's drain is its left strip
+        if {$unit % 2 == 0} {set vias {viasrc 100 viadrn 0}} else {set vias {viasrc 0 viadrn 100}}
+        place $device ${prefix}_$unit [expr {$unit * $finger_pitch}] $y0 [concat $common $vias]
+    }
+    set last [expr {3 * $finger_pitch}]
+    set gate_y [expr {$y0 + $gate_diode_finger / 2.0 + 0.22}]
+    wire m1 0.21 -1.5 $gate_y [expr {$last + 0.1}] $gate_y
+    foreach x [list -0.255 [expr {$finger_pitch * 1.5}] [expr {$last + 0.255}]] {
+        wire m1 0.26 $x $y0 $x [expr {$y0 - 2.0}]
+    }
+    wire m2 0.3 [expr {$finger_pitch / 2.0}] $y0 [expr {$finger_pitch * 2.5}] $y0
+    return $last
+}
+
+proc draw_gate_diodes {} {
+    global finger_pitch
+    new_cell gate_diodes
+
+    # DG1 row
+    set last [gate_diode_row sg13_lv_nmos dg1 0]
+    tap_ring psub -1.5 -2.0 [expr {$last + 1.5}] 2.0
+    pin VSS m1 -1.5 0
+
+    # DG2 row
+    set y0 6.0
+    gate_diode_row sg13_lv_pmos dg2 $y0
+    tap_ring nwell -1.5 [expr {$y0 - 2.0}] [expr {$last + 1.5}] [expr {$y0 + 2.0}]
+    pin VDD m1 -1.5 $y0
+
+    # G, both drain pairs joined on Metal2
+    set x [expr {$finger_pitch * 1.5}]
+    wire m2 0.3 $x 0 $x $y0
+    pin G m2 $x [expr {$y0 / 2.0}]
+
+    write_cell gate_diodes
+}
+
 # ESD_TANKS
 # CT1 and CT2 are drawn alike, side by side, with the pad on their top plates.
 
