@@ -49,6 +49,9 @@ ff_hot    18.72 / 18.72 dB     3.435 / 3.430 dB     -17.00 / -17.37 dB
 ========  ===================  ===================  =====================
 
 The other benches, run the same way, moved as little. Least mu went from 1.452 to 1.457 at tt and from 1.451 to 1.457 at ff_cold (stability), the tone gain from 19.43 to 19.42 dB at tt (function), the supply power stayed at 8.145 mW at tt (power), and the model bench at tt read a gain error of 0.023 dB both times and an IIP3 of -3.47 dBm before and -3.48 dBm after.
+The gain over the 16 mismatch samples at tt spans 19.31 to 19.76 dB, against 19.47 to 19.78 dB before.
+
+Under the specification's 8 V zap (zap bench, extracted, the before figures from a scratch copy of the tree without the cell) the pad peak went from 3.32 to 3.30 V at tt and from 3.38 to 3.37 V at ss_cold. The gate's own peak, printed as gate_stress_v without a row, fell from 2.89 to 2.03 V at tt and from 2.97 to 2.13 V at ss_cold.
 
 Under 2 kV
 ----------
