@@ -11,10 +11,10 @@ four instances keep 30 mA near 1.1 V,
 because the model turns each junction
 linear above 1.5 mA. The width only
 adds capacitance at G.} 120 200 0 0 0.2 0.2 {}
-T {4 x 1 um, as DG1. Drains are shared
-in pairs between two gates, so G sees
-about 7 fF of both diodes together,
-overlap included.} 440 200 0 0 0.2 0.2 {}
+T {4 x 1 um, as DG1. Each drain strip is
+shared by two gates (0.19 um2 a device),
+so both diodes put about 5 fF on G,
+overlap included, and 7 fF with wiring.} 440 200 0 0 0.2 0.2 {}
 N 220 70 220 40 {lab=G}
 N 180 100 140 100 {lab=VSS}
 N 220 130 220 160 {lab=VSS}
