@@ -19,9 +19,9 @@ CROSSINGS = [
 ]
 
 # CELL BENCHES
-# The six cells' own configurations are run at the crossings too, once they exist.
+# Each drawn cell's own configuration runs at the crossings too.
 CELL_CONFIGS = [Path(f"signoff/{cell}.toml") for cell in
-                ("esd_diodes", "esd_tanks", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl")]
+                ("esd_diodes", "esd_tanks", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl", "gate_diodes")]
 
 
 def scratch_copy(config):

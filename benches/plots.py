@@ -18,7 +18,7 @@ from rfmeas.intercept import available_dbm, input_intercept_dbm, two_tone_produc
 from recorded import commit_name
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["esd_diodes", "esd_tanks", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl"]
+CELLS = ["esd_diodes", "esd_tanks", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl", "gate_diodes"]
 CORNER = "tt"
 EMF = 1.0  # AC source magnitude in sweep.sp
 
