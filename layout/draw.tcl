@@ -213,23 +213,68 @@ proc draw_esd_tanks {} {
 }
 
 # RAIL_CLAMP
-# M1 in the middle with its rails on Metal3, the trigger inverter on its left, R1 above the inverter and C1
-# above M1. Even source/drain strips of M1 go to VSS, odd ones to VDD.
+# The short devices are one row from draw_row at the origin, with R1 on its left and the long M8 and M2 below
+# it. M1 lies right of the row with its rails on Metal3, even source/drain strips to VSS and odd ones to VDD.
+# C1, R3, C2 and R2 stand in a band above the row and M1. The capacitors' Metal5 plates are joined, and one
+# Metal5 strap takes them to M1's VSS rail.
 
-set clamp_fingers 30
+set clamp_fingers 150
 set clamp_finger 10.0
+set clamp_x 63.6          ;# centre of M1
+set clamp_ring 39.6       ;# half width of M1's substrate ring
 
 proc draw_rail_clamp {} {
-    global clamp_fingers clamp_finger
+    global clamp_fingers clamp_finger clamp_x clamp_ring
     new_cell rail_clamp
-    set gate_bar [expr {$clamp_finger / 2.0 + 0.22}]
-    set first [expr {-0.51 * $clamp_fingers / 2.0}]    ;# first source/drain strip
+
+    # ROW
+    set devices {
+        {m6 nmos 1 release hold VSS}
+        {m4 pmos 4 hold trigger VDD}
+        {m5 pmos 0.5 release hold VDD}
+        {m7 pmos 2 drive release VDD}
+        {m3a pmos 6 drive trigger VDD}
+        {m3b pmos 6 drive trigger VDD}
+        {m3c pmos 6 drive trigger VDD}
+        {m3d pmos 6 drive trigger VDD}
+    }
+    set tracks [draw_row $devices {VSS VDD release hold drive} {hold release trigger drive VSS}]
+    draw_tracks $tracks -0.5
+    set vss_y [dict get $tracks up,VSS]
+    set vdd_y [dict get $tracks up,VDD]
+    set hold_y [dict get $tracks up,hold]
+    set drive_y [dict get $tracks up,drive]
+    set trigger_y [dict get $tracks down,trigger]
+
+    # M8 and M2, the long devices below the row
+    # draw_row draws l 0.13 only. Their gates rise to the release track beside m7's, M8's drain joins m6's
+    # gate on the hold track, and their sources and the substrate ring go to the VSS track.
+    set long_y -10.6
+    tap_ring psub 0.8 [expr {$long_y - 1.1}] 11.8 [expr {$long_y + 1.1}]
+    foreach {name x0 drain_x drain_net source_x} {m8 3.6 1.6 hold 5.4 m2 9.2 7.4 drive 11.0} {
+        place sg13_lv_nmos $name $x0 $long_y {w 0.5 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
+        wire m1 0.3 [expr {$x0 - 1.19}] $long_y $drain_x $long_y
+        place via ${name}_drain $drain_x $long_y {metalbot metal1 metaltop metal2}
+        wire m2 0.3 $drain_x $long_y $drain_x [dict get $tracks down,$drain_net]
+        place via ${name}_drain_track $drain_x [dict get $tracks down,$drain_net] {metalbot metal2 metaltop metal3}
+        wire m2 0.3 $x0 [expr {$long_y + 0.47}] $x0 [dict get $tracks down,release]
+        place via ${name}_gate $x0 [dict get $tracks down,release] {metalbot metal2 metaltop metal3}
+        wire m1 0.3 [expr {$x0 + 1.19}] $long_y $source_x $long_y
+        place via ${name}_source $source_x $long_y {metalbot metal1 metaltop metal2}
+        wire m2 0.3 $source_x $long_y $source_x [dict get $tracks down,VSS]
+        place via ${name}_source_track $source_x [dict get $tracks down,VSS] {metalbot metal2 metaltop metal3}
+    }
+    wire m1 0.3 11.0 $long_y 11.8 $long_y
 
     # M1
-    place sg13_lv_nmos m1 0 0 [list w $clamp_finger l 0.13 nf $clamp_fingers guard 0 conn_gates 1]
-    tap_ring psub -9.0 -7.0 9.0 7.0
-    rect m3 -12.6 -4.5 9.2 -0.5
-    rect m3 -16.3 0.5 9.2 4.5
+    set left [expr {$clamp_x - $clamp_ring}]
+    set right [expr {$clamp_x + $clamp_ring}]
+    set gate_bar [expr {$clamp_finger / 2.0 + 0.22}]
+    set first [expr {$clamp_x - 0.51 * $clamp_fingers / 2.0}]    ;# first source/drain strip
+    place sg13_lv_nmos m1 $clamp_x 0 [list w $clamp_finger l 0.13 nf $clamp_fingers guard 0 conn_gates 1]
+    tap_ring psub $left -7.0 $right 7.0
+    rect m3 21.0 -4.5 [expr {$right + 0.2}] -0.5
+    rect m3 21.0 0.5 [expr {$right + 0.2}] 4.5
     for {set k 0} {$k <= $clamp_fingers} {incr k} {
         set x [expr {$first + 0.51 * $k}]
         if {$k % 2 == 0} {
@@ -238,63 +283,101 @@ proc draw_rail_clamp {} {
             via 2 [expr {$x - 0.1}] 0.6 [expr {$x + 0.1}] 4.4
         }
     }
-    place via ring_vss -9.0 -2.5 {metalbot metal1 metaltop metal3}
+    place via ring_vss $left -2.5 {metalbot metal1 metaltop metal3}
 
-    # M3 and M2, the trigger inverter
-    place sg13_lv_pmos m3 -16.0 3.0 {w 6 l 0.13 nf 2 guard 0 conn_gates 1}
-    tap_ring nwell -18.2 -1.6 -13.8 7.6
-    place via ring_vdd -13.8 2.5 {metalbot metal1 metaltop metal3}
-    via 2 -16.1 1.0 -15.9 4.4
-    place sg13_lv_nmos m2 -16.0 -3.5 {w 0.5 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
-    wire m1 0.3 -14.81 -3.5 -12.3 -3.5
-    place via m2_vss -12.3 -3.5 {metalbot metal1 metaltop metal3}
+    # rails to the row's tracks on Metal4
+    rect m3 -0.5 [expr {$vss_y - 0.15}] 22.7 [expr {$vss_y + 0.15}]
+    rect m3 -0.5 [expr {$vdd_y - 0.15}] 22.7 [expr {$vdd_y + 0.15}]
+    place via vss_track 21.4 $vss_y {metalbot metal3 metaltop metal4}
+    place via vss_rail 21.4 -2.5 {metalbot metal3 metaltop metal4}
+    wire m4 0.3 21.4 $vss_y 21.4 -2.5
+    place via vdd_track 22.4 $vdd_y {metalbot metal3 metaltop metal4}
+    place via vdd_rail 22.4 2.5 {metalbot metal3 metaltop metal4}
+    wire m4 0.3 22.4 $vdd_y 22.4 2.5
 
-    # drive, from the inverter to M1's gates on Metal4
-    wire m1 0.3 -17.19 -3.5 -18.9 -3.5
-    place via m2_drive -18.9 -3.5 {metalbot metal1 metaltop metal2}
-    wire m2 0.3 -18.9 -3.5 -18.9 5.45
-    place via drive_west -18.9 5.45 {metalbot metal2 metaltop metal4}
-    place via drive_m3a -16.51 5.45 {metalbot metal2 metaltop metal4}
-    place via drive_m3b -15.49 5.45 {metalbot metal2 metaltop metal4}
-    wire m2 0.2 [expr {$first + 0.2}] $gate_bar -8.5 $gate_bar
-    place via drive_east -8.5 5.45 {metalbot metal2 metaltop metal4}
-    wire m2 0.3 -8.5 $gate_bar -8.5 5.45
-    wire m4 0.3 -18.9 5.45 -8.5 5.45
+    # drive, from the row's track to M1's gates
+    set gate_x [expr {$left + 0.5}]
+    wire m2 0.2 [expr {$first + 0.2}] $gate_bar $gate_x $gate_bar
+    wire m2 0.3 $gate_x $gate_bar $gate_x 5.45
+    place via drive_gate $gate_x 5.45 {metalbot metal2 metaltop metal4}
+    wire m4 0.3 $gate_x 5.45 $gate_x $drive_y
+    place via drive_jog $gate_x $drive_y {metalbot metal3 metaltop metal4}
+    rect m3 17.0 [expr {$drive_y - 0.15}] 27.3 [expr {$drive_y + 0.15}]
 
-    # R1
+    # R1, left of the row
     # Each finger is drawn 0.48 um longer than the schematic's l, which the extraction then reports
     # as the schematic's l with b=4.
-    set r1_y 20.0
+    set r1_x -6.0
     set r1_length 6.48
     set r1_end [expr {$r1_length / 2.0 + 0.48}]    ;# end contact centres from the middle
-    set r1_top [expr {$r1_y + $r1_end}]
-    set r1_bottom [expr {$r1_y - $r1_end}]
-    place rhigh r1 -16.0 $r1_y [list w 0.5 l $r1_length nx 5 snake 1 bar 0 guard 0]
+    place rhigh r1 $r1_x 0 [list w 0.5 l $r1_length nx 5 snake 1 bar 0 guard 0]
     # The kit's snake generator runs out of saved boxes before it paints the poly between the last
     # finger and its end contact. The piece is painted into the resistor's own cell, so that its
     # salicide block is generated with it.
     paint_in_device r1 poly 1.71 [expr {$r1_end - 0.28}] 2.21 $r1_end
-    wire m2 0.3 -14.04 $r1_top -11.0 $r1_top
-    wire m2 0.3 -11.0 $r1_top -11.0 2.5
-    place via r1_vdd -11.0 2.5 {metalbot metal2 metaltop metal3}
+    wire m2 0.3 [expr {$r1_x + 1.96}] $r1_end [expr {$r1_x + 1.96}] $vdd_y
+    place via r1_vdd [expr {$r1_x + 1.96}] $vdd_y {metalbot metal2 metaltop metal3}
+    rect m3 [expr {$r1_x + 1.66}] [expr {$vdd_y - 0.15}] 0 [expr {$vdd_y + 0.15}]
+    wire m2 0.3 [expr {$r1_x - 1.96}] -$r1_end [expr {$r1_x - 1.96}] $trigger_y
+    place via r1_trigger [expr {$r1_x - 1.96}] $trigger_y {metalbot metal2 metaltop metal3}
+    rect m3 [expr {$r1_x - 2.26}] [expr {$trigger_y - 0.15}] 0 [expr {$trigger_y + 0.15}]
 
-    # C1
+    # C1, trigger on its top plate
     set c1_side 25.8
-    place cap_cmim c1 5.0 24.0 [list w $c1_side l $c1_side]
-    place via c1_vss 0 7.0 {metalbot metal1 metaltop metal5}
-    wire m5 1.0 0 7.0 0 11.0
+    set c1_x 12.0
+    set c1_y [expr {11.0 + $c1_side / 2.0 + 0.6}]
+    place cap_cmim c1 $c1_x $c1_y [list w $c1_side l $c1_side]
+    place via trigger_riser -3.0 $trigger_y {metalbot metal3 metaltop metal4}
+    wire m4 0.3 -3.0 $trigger_y -3.0 13.0
+    place via trigger_top -3.0 13.0 {metalbot metal4 metaltop metal6 nxcuts 2 nycuts 2}
+    wire m6 2.1 -3.0 13.0 1.0 13.0
 
-    # trigger, from C1's top plate to R1, M3 and M2
-    wire m6 2.0 -22.0 24.0 -7.0 24.0
-    place via trigger_top -22.0 24.0 {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
-    wire m2 0.3 -22.0 24.0 -22.0 $r1_bottom
-    wire m2 0.3 -22.0 $r1_bottom -17.96 $r1_bottom
-    wire m2 0.3 -17.96 $r1_bottom -17.96 -3.03
-    wire m2 0.2 -17.96 6.22 -16.25 6.22
-    wire m2 0.3 -17.96 -3.03 -16.0 -3.03
+    # R3, drive to VSS between the capacitors
+    set r3_x 29.0
+    set r3_y 15.0
+    set r3_length 8.48
+    set r3_end [expr {$r3_length / 2.0 + 0.48}]
+    place rhigh r3 $r3_x $r3_y [list w 0.5 l $r3_length nx 5 snake 1 bar 0 guard 0]
+    paint_in_device r3 poly 1.71 [expr {$r3_end - 0.28}] 2.21 $r3_end
+    wire m2 0.3 [expr {$r3_x - 1.96}] [expr {$r3_y - $r3_end}] [expr {$r3_x - 1.96}] $drive_y
+    place via r3_drive [expr {$r3_x - 1.96}] $drive_y {metalbot metal2 metaltop metal3}
+    place via r3_vss [expr {$r3_x + 2.2}] [expr {$r3_y + $r3_end}] {metalbot metal2 metaltop metal5}
+    wire m2 0.3 [expr {$r3_x + 1.96}] [expr {$r3_y + $r3_end}] [expr {$r3_x + 2.2}] [expr {$r3_y + $r3_end}]
+    wire m5 1.0 [expr {$r3_x + 2.2}] [expr {$r3_y + $r3_end}] 33.5 [expr {$r3_y + $r3_end}]
 
-    pin VDD m3 0 2.5
-    pin VSS m3 0 -2.5
+    # C2, hold on its top plate
+    set c2_side 25.8
+    set c2_x [expr {33.0 + $c2_side / 2.0 + 0.6}]
+    set c2_y [expr {11.0 + $c2_side / 2.0 + 0.6}]
+    place cap_cmim c2 $c2_x $c2_y [list w $c2_side l $c2_side]
+    rect m3 19.0 [expr {$hold_y - 0.15}] 66.6 [expr {$hold_y + 0.15}]
+    place via hold_top 35.0 $hold_y {metalbot metal3 metaltop metal6 nxcuts 2 nycuts 2}
+    wire m6 2.1 35.0 $hold_y 35.0 13.0
+
+    # capacitor plates to M1's VSS rail
+    wire m5 1.0 25.0 30.0 34.0 30.0
+    place via plates_vss 50.0 -2.5 {metalbot metal3 metaltop metal5}
+    wire m5 1.0 50.0 -2.5 50.0 11.5
+
+    # R2, hold to VSS
+    set r2_x 78.0
+    set r2_length 20.66    ;# 25 fingers need 0.66 um over the schematic's l for the extraction to report it
+    set r2_end [expr {$r2_length / 2.0 + 0.48}]
+    set r2_y [expr {10.5 + $r2_end}]
+    set r2_last 11.76    ;# centre of the last finger, 25 fingers at 0.98 um
+    place rhigh r2 $r2_x $r2_y [list w 0.5 l $r2_length nx 25 snake 1 bar 0 guard 0]
+    paint_in_device r2 poly [expr {$r2_last - 0.25}] [expr {$r2_end - 0.28}] [expr {$r2_last + 0.25}] $r2_end
+    set r2_hold_x [expr {$r2_x - $r2_last}]
+    wire m2 0.3 $r2_hold_x [expr {$r2_y - $r2_end}] $r2_hold_x $hold_y
+    place via r2_hold $r2_hold_x $hold_y {metalbot metal2 metaltop metal3}
+    set r2_vss_x [expr {$r2_x + $r2_last + 0.9}]
+    wire m2 0.3 [expr {$r2_x + $r2_last}] [expr {$r2_y + $r2_end}] $r2_vss_x [expr {$r2_y + $r2_end}]
+    place via r2_vss $r2_vss_x [expr {$r2_y + $r2_end}] {metalbot metal2 metaltop metal4}
+    wire m4 0.3 $r2_vss_x [expr {$r2_y + $r2_end}] $r2_vss_x -2.5
+    place via r2_rail $r2_vss_x -2.5 {metalbot metal3 metaltop metal4}
+
+    pin VDD m3 $clamp_x 2.5
+    pin VSS m3 $clamp_x -2.5
     write_cell rail_clamp
 }
 
