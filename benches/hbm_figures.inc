@@ -1,5 +1,8 @@
 * Shared by the hbm_* decks: the run, then the figures. Each deck names the DUT's pins rfin, vdd and vss,
 * and grounds one of them through its Vground.
+* The RF benches' reltol of 1e-4 held the step under 0.1 ps from the first picosecond at ss_cold and ss_hot,
+* and those runs passed 20 minutes. Volts and amperes of the discharge need no more than ngspice's default.
+.option reltol=1e-3
 .control
 save v(rfin) v(vdd) v(vss) v(xdut.gate) v(xdut.src) v(xdut.xesd.ap) v(xdut.xesd.kn)
 save l.xdut.xesd.xlt1.lser#branch l.xdut.xesd.xlt2.lser#branch l.xdut.xlg.lser#branch
