@@ -2,7 +2,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, paragraph, sim_command, simulate, table
+from recorded import commit_name, layout_source, paragraph, sim_command, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 DOC = Path("doc/hbm.rst")
@@ -73,8 +73,8 @@ def document(results, commit):
 
     lines += ["Results", "-------", ""]
     every = [outcome for mode in results.values() for outcome in mode.values()]
-    source = {outcome["netlists"] for outcome in every if "failed" not in outcome}
-    lines += paragraph(f"The figures come from ``make hbm`` on commit {commit}, on these netlists: "
+    source = {layout_source(outcome) for outcome in every if "failed" not in outcome}
+    lines += paragraph(f"The figures come from ``make hbm`` on commit {commit}, on the "
                        f"{', '.join(sorted(source)) or 'none, every run failed'}.")
     for mode, words in MODES.items():
         lines += [words, "~" * len(words), ""]

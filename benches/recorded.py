@@ -47,6 +47,13 @@ def simulate(config, bench, corner, timeout, needed=()):
     return outcome
 
 
+def layout_source(outcome):
+    """Words for the netlists that signoff says it simulated."""
+    if outcome["netlists"] in ("Configured netlists", "Extracted netlists"):
+        return "extracted layout"
+    return outcome["netlists"]
+
+
 def table(header, rows):
     """reStructuredText simple table, with a blank line after it."""
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]

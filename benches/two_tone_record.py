@@ -2,7 +2,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, paragraph, sim_command, simulate, table
+from recorded import commit_name, layout_source, paragraph, sim_command, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 DOC = Path("doc/two-tone.rst")
@@ -20,12 +20,6 @@ NEEDED = {
 
 
 # DOCUMENT
-
-def layout_source(outcome):
-    if outcome["netlists"] in ("Configured netlists", "Extracted netlists"):
-        return "extracted layout"
-    return outcome["netlists"]
-
 
 def rows_of(results):
     tones, model = results["two_tone"], results["model"]

@@ -17,7 +17,7 @@ instances  DG1, tt   DG1, ss_cold  DG1, ss_hot  DG2, tt   DG2, ss_cold  DG2, ss_
 4          1.08 V    1.11 V        1.02 V       1.10 V    1.10 V        1.06 V
 =========  ========  ============  ===========  ========  ============  ===========
 
-Two instances sit on the limit, so we use four. Width buys little: four devices of 4 um drop 1.03 V (DG1) and 1.06 V (DG2) at tt in the same decks, 40 to 50 mV less for four times the capacitance. The 1 um devices are kept, and 30 mA is then 7.5 mA per um of gate edge, under the 23 mA per um that the kit's 2 kV pad diode carries.
+Two instances sit on the limit, so we use four. Width buys little: four devices of 4 um drop 1.03 V (DG1) and 1.06 V (DG2) at tt in the same decks, 40 to 50 mV less for four times the capacitance. The 1 um devices are kept, and 30 mA is then 5.4 mA per um of drain perimeter (4 x 1.38 um), under the 23 mA per um that the kit's 2 kV pad diode carries.
 
 The cell's own rows in `signoff run signoff/gate_diodes.toml` (extracted, SIGNOFF PASS) read:
 
@@ -56,7 +56,7 @@ Under the specification's 8 V zap (zap bench, extracted, the before figures from
 Under 2 kV
 ----------
 
-Scratch runs of the whole IP (every cell extracted, the source of benches/hbm_source.spice at 2 kV, unused pins through 1 Gohm, 600 ns, not kept) give M1's gate to source and the peak current in the diodes:
+Scratch runs of the whole IP with the old 300 um rail clamp (every cell extracted, the source of benches/hbm_source.spice at 2 kV, unused pins through 1 Gohm, 600 ns, not kept) give M1's gate to source and the peak current in the diodes:
 
 ========  ==============  ==============  ========  ==============  ==============
 corner    PS gate-source  PS diode peak   PS VDD    NS gate-source  NS diode peak
@@ -68,6 +68,6 @@ ff_cold   4.26 V          43.9 mA         4.79 V    -1.26 V         39.1 mA
 ff_hot    4.53 V          41.4 mA         5.05 V    -1.14 V         38.3 mA
 ========  ==============  ==============  ========  ==============  ==============
 
-The earlier scratch run without the diodes had put the gate at 14.4 V (PS) and -11.9 V (NS) at tt. The diodes carry up to 48 mA, more than the 30 mA they were sized for, which is still 12 mA per um of gate edge. In PS the gate now follows VDD, which the present rail clamp lets rise past 4 V, so the PS gate stays over 4.5 V until the clamp is rebuilt for 1.5 A.
+The earlier scratch run without the diodes had put the gate at 14.4 V (PS) and -11.9 V (NS) at tt. The diodes carry up to 48 mA, more than the 30 mA they were sized for, which is still 8.7 mA per um of drain perimeter. In PS the gate follows VDD, which the 300 um rail clamp of these runs let rise past 4 V, so the PS gate stayed over 4.5 V. With the rail clamp rebuilt for 1.5 A (doc/notes/rail-clamp-hbm.rst) the gate rows are met in every mode at every corner, and doc/hbm.rst (``make hbm``) holds those figures.
 
 With DG1 left out (tests/faults/gate_vss_diode_left_out.patch, applied to a scratch copy) the cell still passes DRC and LVS. The dn_drop row then reads 62 V at tt, and the scratch NS run at tt puts M1's gate at -11.8 V.
