@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that all six leaf cells are simulated from their extracted layouts, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit 0798598, which runs `signoff run signoff/lerret.toml` at the five corners and 16 mismatch samples and ends SIGNOFF PASS.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that all seven leaf cells are simulated from their extracted layouts, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit 02c88eb, which runs `signoff run signoff/lerret.toml` at the five corners and 16 mismatch samples and ends SIGNOFF PASS.
 
 ## Pins
 
@@ -34,23 +34,23 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 
 | row of the specification | limit | typical (tt) | worst, at corner | margin | source |
 |---|---|---|---|---|---|
-| voltage gain | at least 14 dB | 19.49 dB | 18.72 dB, ff_hot | 4.72 dB | extracted, rf bench |
+| voltage gain | at least 14 dB | 19.48 dB | 18.72 dB, ff_hot | 4.72 dB | extracted, rf bench |
 | noise figure at the pad, ESD included | at most 4.0 dB | 2.85 dB | 3.43 dB, ff_hot | 0.57 dB | extracted, rf bench (.noise) |
 | noise figure, stretch | at most 3.0 dB at tt | 2.85 dB | | 0.15 dB | extracted, rf bench |
-| S11 | at most -8 dB | -17.2 dB | -16.4 dB, ff_cold | 8.4 dB | extracted, rf bench |
+| S11 | at most -8 dB | -17.6 dB | -16.8 dB, ff_cold | 8.8 dB | extracted, rf bench |
 | insertion loss of the ESD network alone | at most 1.0 dB | 0.33 dB | 0.44 dB, ff_hot | 0.56 dB | extracted, esd bench |
 | ESD diode junctions at the pad's DC bias | at least 600 fF | 770 fF | 681 fF, ff_cold | 81 fF | extracted, esd bench |
-| peak pad voltage under the 8 V zap | at most 4.5 V | 3.32 V | 3.38 V, ss_cold | 1.12 V | extracted, zap bench |
-| supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.59 mW, mismatch sample 11 | 1.41 mW | extracted, power bench |
-| IIP3 | at least -12 dBm at tt | -3.47 dBm | | 8.53 dB | model, model bench |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 3.06 V | 3.14 V, ss_cold | 1.36 V | extracted, zap bench |
+| supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.47 mW, mismatch sample 14 | 1.53 mW | extracted, power bench |
+| IIP3 | at least -12 dBm at tt | -3.48 dBm | | 8.52 dB | model, model bench |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.023 dB | 0.023 dB, ss_hot | 0.48 dB | model against extracted, model bench |
-| gain over 16 mismatch samples | at least 14 dB | 19.47 to 19.78 dB | 19.47 dB, sample 5 | 5.47 dB | extracted, rf bench |
-| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.45 | 1.41, ss_cold | 0.41 | extracted, stability bench |
-| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.43 dB | 18.66 dB, ff_hot | 4.66 dB | extracted, function bench (transient) |
+| gain over 16 mismatch samples | at least 14 dB | 19.33 to 19.86 dB | 19.33 dB, sample 3 | 5.33 dB | extracted, rf bench |
+| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.46 | 1.42, ss_cold | 0.42 | extracted, stability bench |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.42 dB | 18.66 dB, ff_hot | 4.66 dB | extracted, function bench (transient) |
 
 Every row is met at every corner it is held at. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
 
-The power row counts VDD and IREF with the IP enabled. Disabled, the IP draws 0.031 uA from VDD at tt (power bench).
+The power row counts VDD and IREF with the IP enabled. Disabled, the IP draws 0.11 uA from VDD at tt (power bench), most of it the 1500 um clamp's leakage.
 
 ![Gain, noise figure and S11 from 2.3 to 2.6 GHz](plots/rf_sweep.png)
 
@@ -99,17 +99,40 @@ To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, p
 
 ## ESD protection
 
-Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge), DP1 forward, VDD and the rail clamp. A negative zap to VDD flows through the clamp, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 3.32 V at tt and 3.38 V at ss_cold.
+Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge), DP1 forward, VDD and the rail clamp. A negative zap to VDD flows through the clamp, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 3.06 V at tt and 3.14 V at ss_cold.
 
 | figure under the zap | tt | worst, at corner |
 |---|---|---|
-| pad peak | 3.32 V | 3.38 V, ss_cold |
-| M1 gate peak | 2.89 V | 2.97 V, ss_cold |
-| clamp gate at 100 ns | 1.04 V | 0.96 V, ff_cold |
+| pad peak | 3.06 V | 3.14 V, ss_cold |
+| M1 gate peak | 1.77 V | 1.94 V, ss_cold |
+| clamp gate at 100 ns | 0.70 V | 0.63 V, ff_hot |
 
-M1's gate follows about 87 % of the pad through CB during the edge, so a thin-oxide gate sees close to 3 V for a few nanoseconds and then decays to about 1.1 V by the end of the pulse. At the pulse's end it swings to about -1.5 V and recovers through RB. No row of the specification covers this gate stress, and we have not judged it against an oxide limit. It must be checked on silicon with the 2 kV human-body-model test, which is later work.
+M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.77 V at tt and 1.94 V at ss_cold, against 2.89 V and 2.97 V before the secondary diodes were added. No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V.
 
 ![Pad and gate voltage under the zap](plots/zap.png)
+
+### 2 kV human-body model
+
+The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge 100 pF charged to 2 kV through 1.5 kohm and 7.5 uH, with 1 pF at the pin (benches/hbm_source.spice), into the unpowered part in five modes. The source gives 1.22 A peak, 8.6 ns of rise and 150 ns of decay into a short, inside the standard's waveform, which tests/test_hbm.py checks. Unused pins float through 1 Gohm and every node starts at 0 V.
+
+Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. They add about 7 fF at the gate and moved NF by under 0.01 dB (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.22 A with VDD under 2 V because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
+
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, and every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit f76a8c9, extracted), worst of the five corners:
+
+| mode | M1 gate to source | VDD to VSS | VDD to VSS at 300 ns | pad | largest current per um |
+|---|---|---|---|---|---|
+| PS, pad positive to VSS | 2.62 V, ss_hot | 1.78 V, ss_hot | 0.87 V, ss_cold | 16.7 V, ss_hot | 8.7 mA/um, DG1 and DG2, ss_cold |
+| NS, pad negative to VSS | 1.56 V, ss_cold | 1.08 V, ss_cold | 0.91 V, ss_cold | 15.1 V, ss_hot | 8.4 mA/um, DN1, ss_cold |
+| PD, pad positive to VDD | 0.84 V, ff_hot | 0.79 V, ss_cold | 0.33 V, ff_cold | 15.1 V, ss_hot | 7.9 mA/um, DG1 and DG2, ss_cold |
+| ND, pad negative to VDD | 2.26 V, ss_hot | 1.80 V, ss_hot | 0.87 V, ss_cold | 16.9 V, ss_hot | 8.9 mA/um, DG1 and DG2, ss_cold |
+| rail, VDD positive to VSS | 0.51 V, ss_cold | 1.81 V, ss_hot | 0.87 V, ss_cold | 0.53 V, ss_cold | 0.5 mA/um, DG1 and DG2, ss_cold |
+| row | at most 4.5 V | at most 4.5 V | | printed only | at most 23 mA/um |
+
+The pad and the ESD diodes' drains are printed, not bound, because of two limits of the kit's models:
+- The MOS junction current is linearised above IMAX (1.54 mA for sg13_lv_nmos, 1.66 mA for sg13_lv_pmos), so each device instance adds about 16 ohm at ESD currents whatever its size. The ESD diodes' drop, and with LT's 9.7 ohm the pad's 15 to 17 V, follows their instance count and not the silicon.
+- No MOS model here has junction breakdown or snapback. The reverse-biased diode's drain reaches the pad's voltage less LT's drop (DN1 at 14.6 to 16.4 V in PS, DP1 at 15.7 to 16.8 V in ND). On silicon it would break down first, and a gate-tied NMOS that would snap back reads as an open junction here.
+
+Each diode's current is read through its tank inductor, with its CT's share added at CT's typical 0.76 pF, and the secondary diodes' through Lg, which also charges M1's gate and Cex. The 2 kV runs use ngspice's default reltol of 1e-3, because the RF benches' 1e-4 held some corners past 20 minutes (doc/notes/hbm-run-time.rst).
 
 ### LCD against the conventional double diode
 
@@ -152,9 +175,9 @@ With EN low while VDD ramps from 0 V in 1 us, M2's gate is held low through ENI 
 
 | figure | tt | worst, at corner |
 |---|---|---|
-| supply current peak with EN low during the ramp | 0.004 mA | 0.014 mA, ff_hot |
-| EN rise to gate bias within 2 % | 458 ns | 711 ns, ss_cold |
-| clamp gate during the ramp | 0.17 V | 0.24 V, ss_cold |
+| supply current peak with EN low during the ramp | 0.005 mA | 0.017 mA, ff_hot |
+| EN rise to gate bias within 2 % | 459 ns | 712 ns, ss_cold |
+| clamp gate during the ramp | 0.10 V | 0.13 V, ss_cold |
 
 With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml).
 
@@ -166,17 +189,21 @@ We ran the whole circuit's benches once outside CI at three crossings of the ran
 
 ![Drawn core](layout.png)
 
-The six leaf cells are drawn by layout/draw.tcl with the kit's Magic generators. Each has its own configuration (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on the block alone, all met in the main run. The inductors are lumped models and are not drawn.
+The seven leaf cells are drawn by layout/draw.tcl with the kit's Magic generators. Each has its own configuration (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on the block alone, all met in the main run. The inductors are lumped models and are not drawn.
 
 | cell | row on the block alone | worst, at corner | limit | area |
 |---|---|---|---|---|
 | esd_diodes | drain junctions of DN1 and DP1 | 681 fF, ff_cold | at least 600 fF | 2961 um2 |
 | esd_tanks | CT1 and CT2 at 2.44 GHz | 689 fF, ff_cold | 675 to 869 fF | 1474 um2 |
-| rail_clamp | VDD with 100 mA stepped in | 1.18 V, ss_hot | at most 2.6 V | 1857 um2 |
-| rail_clamp | clamp current in a 1 us ramp | 0.012 mA, ff_hot | at most 0.05 mA | |
+| rail_clamp | VDD with 100 mA stepped in | 1.09 V, ss_cold | at most 2.6 V | 5577 um2 |
+| rail_clamp | clamp current in a 1 us ramp | 0.016 mA, ff_hot | at most 0.05 mA | |
+| rail_clamp | VDD under a 2 kV discharge into the clamp alone | 1.81 V, ss_hot | at most 3.5 V | |
+| rail_clamp | time on under a 100 mA step | 1148 ns, ff_hot | at least 500 ns | |
 | lna_core | core gain at 2.45 GHz | 19.48 dB, ff_hot | at least 15 dB | 9305 um2 |
 | bias_mirror | M1 copy current at code 01 | 6.37 to 7.05 mA | 5 to 8.2 mA | 3004 um2 |
 | enable_ctl | supply current with EN low | 0.006 uA, ff_hot | at most 50 uA | 162 um2 |
+| gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.11 V, ss_cold | at most 1.2 V | 56 um2 |
+| gate_diodes | capacitance at G | 6.9 fF, ss_hot | at most 8 fF | |
 
 These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives.
 
@@ -185,6 +212,6 @@ These limits are the project's own, set from the whole circuit's budgets. The ra
 - signoff's extraction splits M1 and M2 into one-finger devices, and the RF model card counts its gate resistance and charge terms once per device. The split reads NF 2.11 dB at tt against 2.85 dB with the fingers merged. Every configuration therefore simulates lna_core from build/extracted/lna_core_merged.spice (`make extracted`), which signoff checks against the schematic. This stays open in signoff/pending as a tool finding.
 - The first trim step is 9.2 %, under the 10 % that the bias design aimed at. No row of the specification binds it.
 - The model's IIP3 is 5.8 dB under the transistors' at tt, as explained above.
-- The 2 kV human-body-model discharge bench and the distributed-diode wideband variant are later work and are not built.
+- The distributed-diode wideband variant is later work of the specification and is not built. It stands in signoff/pending (esd_section, lerret_wide).
 
 All plots in this datasheet except the layout are made by `make plots` (benches/plots.py), and each names its run in its footer. The layout picture is made by `make picture`.
