@@ -195,7 +195,7 @@ def plot_sweep(run, output):
     axes.grid(True, color="0.8", linewidth=0.5)
     axes.legend(loc="lower left", fontsize=8, ncol=4)
     figure.subplots_adjust(left=0.09, right=0.97, top=0.92, bottom=0.2)
-    footer(figure, run, "Extracted layout of all six cells")
+    footer(figure, run, "Extracted layout of all seven cells")
     save(figure, output)
 
     return {
@@ -263,7 +263,7 @@ def plot_zap(run, output):
     edge.set_title("rising edge", fontsize=10)
     whole.legend(loc="lower center", fontsize=8, ncol=3)
     figure.subplots_adjust(left=0.08, right=0.97, top=0.92, bottom=0.2, wspace=0.08)
-    footer(figure, run, "Extracted layout of all six cells, VDD floating")
+    footer(figure, run, "Extracted layout of all seven cells, VDD floating")
     save(figure, output)
     return float(pad.max()), float(gate.max())
 
@@ -323,7 +323,7 @@ def plot_compression(run, output):
     axes.grid(True, color="0.8", linewidth=0.5)
     axes.legend(loc="lower left", fontsize=8)
     figure.subplots_adjust(left=0.09, right=0.97, top=0.92, bottom=0.2)
-    footer(figure, run, "Transistors from the extracted layout of all six cells, behavioural model fitted to them")
+    footer(figure, run, "Transistors from the extracted layout of all seven cells, behavioural model fitted to them")
     save(figure, output)
     return points
 
@@ -397,7 +397,7 @@ def plot_two_tone(run, output):
     footer(
         figure,
         run,
-        "Behavioural model fitted to the extracted layout of all six cells, FFT of a 100 ns window after 20 ns",
+        "Behavioural model fitted to the extracted layout of all seven cells, FFT of a 100 ns window after 20 ns",
     )
     save(figure, output)
     return power, iip3
