@@ -183,7 +183,7 @@ With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of
 
 ## Crossings
 
-We ran the whole circuit's benches once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 2438bec, extracted, doc/crossings.rst). Every row holds there. The noise figure reaches 3.48 dB at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.022 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. That last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
+We ran the whole circuit's benches once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 770101f, extracted, doc/crossings.rst). Every row holds there, the 2 kV rows and the cells' own rows included. The noise figure reaches 3.48 dB at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.022 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.57 V (PS, slow, cold, bcs) and VDD to VSS 1.62 V. That last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
 
 ## Layout
 
