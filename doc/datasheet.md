@@ -107,7 +107,7 @@ Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge)
 | M1 gate peak | 1.77 V | 1.94 V, ss_cold |
 | clamp gate at 100 ns | 0.70 V | 0.63 V, ff_hot |
 
-M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.77 V at tt and 1.94 V at ss_cold, against 2.89 V and 2.97 V before the secondary diodes were added. No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V.
+M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.77 V at tt and 1.94 V at ss_cold, against 2.89 V and 2.97 V before the secondary diodes were added (CI on commit 0798598, extracted). No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V.
 
 ![Pad and gate voltage under the zap](plots/zap.png)
 
