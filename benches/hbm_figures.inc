@@ -23,7 +23,7 @@ meas tran dp1_drain_gate_v max dp1_drain_gate
 
 * JUNCTION CURRENT PER UM OF DRAIN PERIMETER
 * Each ESD diode carries its tank inductor's current and its CT's, taken at CT's typical 0.76 pF. Lg's
-* current is read for both secondary diodes, and M1's gate and Cex take a share of it.
+* current is read for either secondary diode, DG1 or DG2, and M1's gate and Cex take a share of it.
 * Perimeters are the schematics' pd times the instance count: DN1 4 x 36 um, DP1 4 x 60 um,
 * DG1 and DG2 4 x 1.38 um each.
 let dp1 = abs(l.xdut.xesd.xlt1.lser#branch + 0.76p * deriv(v(rfin) - v(xdut.xesd.ap)))
@@ -34,7 +34,6 @@ meas tran dn1_peak_a max dn1
 meas tran gate_peak_a max lg
 let dp1_ma_per_um = dp1_peak_a * 1000 / 240
 let dn1_ma_per_um = dn1_peak_a * 1000 / 144
-let dg1_ma_per_um = gate_peak_a * 1000 / 5.52
-let dg2_ma_per_um = gate_peak_a * 1000 / 5.52
-print dp1_ma_per_um dn1_ma_per_um dg1_ma_per_um dg2_ma_per_um
+let gate_diode_ma_per_um = gate_peak_a * 1000 / 5.52
+print dp1_ma_per_um dn1_ma_per_um gate_diode_ma_per_um
 .endc

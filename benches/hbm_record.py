@@ -27,8 +27,7 @@ FIGURES = [
     ("dp1_drain_gate_v", "DP1 drain-gate (V)", None),
     ("dn1_ma_per_um", "DN1 (mA/um)", 23),
     ("dp1_ma_per_um", "DP1 (mA/um)", 23),
-    ("dg1_ma_per_um", "DG1 (mA/um)", 23),
-    ("dg2_ma_per_um", "DG2 (mA/um)", 23),
+    ("gate_diode_ma_per_um", "DG1 or DG2 (mA/um)", 23),
 ]
 
 
