@@ -48,7 +48,7 @@ Beyond the specification, the project holds a 2 kV human-body-model discharge (1
 |---|---|---|---|
 | M1's gate to source | all five | 2.62 V, PS at ss_hot | at most 4.5 V |
 | VDD to VSS | all five | 1.80 V, ND at ss_hot | at most 4.5 V |
-| peak current per um of drain perimeter, ESD and secondary diodes | all five | 8.91 mA/um, DG1 and DG2 in ND at ss_cold | at most 23 mA/um |
+| peak current per um of drain perimeter, ESD and secondary diodes | all five | 8.91 mA/um, DG1 or DG2 in ND at ss_cold | at most 23 mA/um |
 
 The pad reaches 13.5 to 17 V in the four pad modes. It is printed but not bound, because the kit's junctions have no breakdown or snapback and turn linear above IMAX (see the datasheet).
 

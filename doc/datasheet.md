@@ -117,15 +117,15 @@ The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge
 
 Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. They add about 7 fF at the gate and moved NF by under 0.01 dB (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.22 A with VDD under 2 V because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
 
-The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, and every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit f76a8c9, extracted), worst of the five corners:
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, and every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit a1c06d9, extracted), worst of the five corners:
 
 | mode | M1 gate to source | VDD to VSS | VDD to VSS at 300 ns | pad | largest current per um |
 |---|---|---|---|---|---|
-| PS, pad positive to VSS | 2.62 V, ss_hot | 1.78 V, ss_hot | 0.87 V, ss_cold | 16.7 V, ss_hot | 8.7 mA/um, DG1 and DG2, ss_cold |
+| PS, pad positive to VSS | 2.62 V, ss_hot | 1.78 V, ss_hot | 0.87 V, ss_cold | 16.7 V, ss_hot | 8.7 mA/um, DG1 or DG2, ss_cold |
 | NS, pad negative to VSS | 1.56 V, ss_cold | 1.08 V, ss_cold | 0.91 V, ss_cold | 15.1 V, ss_hot | 8.4 mA/um, DN1, ss_cold |
-| PD, pad positive to VDD | 0.84 V, ff_hot | 0.79 V, ss_cold | 0.33 V, ff_cold | 15.1 V, ss_hot | 7.9 mA/um, DG1 and DG2, ss_cold |
-| ND, pad negative to VDD | 2.26 V, ss_hot | 1.80 V, ss_hot | 0.87 V, ss_cold | 16.9 V, ss_hot | 8.9 mA/um, DG1 and DG2, ss_cold |
-| rail, VDD positive to VSS | 0.51 V, ss_cold | 1.81 V, ss_hot | 0.87 V, ss_cold | 0.53 V, ss_cold | 0.5 mA/um, DG1 and DG2, ss_cold |
+| PD, pad positive to VDD | 0.84 V, ff_hot | 0.79 V, ss_cold | 0.33 V, ff_cold | 15.1 V, ss_hot | 7.9 mA/um, DG1 or DG2, ss_cold |
+| ND, pad negative to VDD | 2.26 V, ss_hot | 1.80 V, ss_hot | 0.87 V, ss_cold | 16.9 V, ss_hot | 8.9 mA/um, DG1 or DG2, ss_cold |
+| rail, VDD positive to VSS | 0.51 V, ss_cold | 1.81 V, ss_hot | 0.87 V, ss_cold | 0.53 V, ss_cold | 0.5 mA/um, DG1 or DG2, ss_cold |
 | row | at most 4.5 V | at most 4.5 V | | printed only | at most 23 mA/um |
 
 The pad and the ESD diodes' drains are printed, not bound, because of two limits of the kit's models:
