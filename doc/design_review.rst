@@ -123,7 +123,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The clamp's ramp current (0.012 mA at ff_hot with 300 um) scaled to a 1500 um BigFET of the same device is about 0.06 mA, over the 0.05 mA ramp row.
      - low
      - The BigFET's length was tried against the ramp row. A longer channel leaks more in this kit (5.6 uA at l 0.13 against 16.7 uA at l 0.2, 1500 um at ff_hot), so l stays 0.13 um. The current came from M1's gate lifted through its gate-drain capacitance early in the ramp, which R3 now holds down (doc/notes/clamp-ramp-gate-lift.rst).
-     - ramp_current row of signoff/rail_clamp.toml at six corners, 0.016 mA at ff_hot in the CI run on commit 02c88eb (extracted).
+     - ramp_current row of signoff/rail_clamp.toml at six corners, 0.016 mA at ff_hot in the CI run on commit e9b04e6 (extracted).
    * - R23
      - ``make`` built the netlists and the model only, so ``signoff run`` after it failed for want of the layout and the merged extraction, and ``make signoff`` ran lerret.toml but not the cell configurations.
      - low

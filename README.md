@@ -25,7 +25,7 @@ lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver
 
 ## Results
 
-Every figure below comes from the extracted layout of all seven leaf cells, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit 02c88eb, which runs `signoff run` on signoff/lerret.toml and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 9 minutes on 8 cores (130 bench runs, 1671 s of simulation). The run's table is build/signoff/lerret/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret/spec/.
+Every figure below comes from the extracted layout of all seven leaf cells, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit e9b04e6, which runs `signoff run` on signoff/lerret.toml and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 10 minutes on 8 cores (130 bench runs, 2147 s of simulation). The run's table is build/signoff/lerret/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret/spec/.
 
 | row of the specification | bench | at tt | worst, at corner | limit |
 |---|---|---|---|---|
