@@ -8,6 +8,7 @@ from .rawfile import read_raw
 from .rf import db10, db20, gain_db, mu, noise_figure_db, reflection, two_port
 from .settle import settled_time
 from .tone import tone_amplitude
+from .touchstone import read_touchstone, write_touchstone
 from .wrdata import Table, read_wrdata
 
 __all__ = [
@@ -20,6 +21,8 @@ __all__ = [
     "reflection",
     "noise_figure_db",
     "two_port",
+    "write_touchstone",
+    "read_touchstone",
     "mu",
     "in_band",
     "worst",
