@@ -5,7 +5,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export PYTHON_EXE
 
-CELLS := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl gate_diodes
+# the two tops of signoff/lerret.toml, design/lerret_TOP.spice
+TOPS := tank wide
+
+CELLS := esd_diodes esd_tanks esd_section rail_clamp lna_core bias_mirror enable_ctl gate_diodes
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists model test typical signoff clean
@@ -29,7 +32,7 @@ build/model/lerret_tank.osdi: model/lerret_tank.va
 	openvaf $< -o $@
 
 # drawn cells; Magic stays up after a script error, so it reads /dev/null and each GDS is checked afterwards
-DRAWN := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl gate_diodes
+DRAWN := esd_diodes esd_tanks rail_clamp lna_core bias_mirror enable_ctl gate_diodes esd_section
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -65,11 +68,16 @@ build/extracted/lna_core_merged.spice: build/gds/lna_core.gds build/netlist/lna_
 test:
 	$(PYTHON) -m pytest -q tests
 
-BENCHES := rf esd zap power function stability model hbm_ps hbm_ns hbm_pd hbm_nd hbm_rail
+BENCHES := rf esd zap power function stability model hbm_ps hbm_nd
+TANK_BENCHES := hbm_ns hbm_pd hbm_rail
 
-# one run of each bench at the typical corner, figures in build/signoff/lerret.sim.*/
+# one run of each bench at the typical corner on both tops, figures in build/signoff/lerret-TOP.sim.*/
 typical: netlists model layout extracted
-	for bench in $(BENCHES); do signoff sim signoff/lerret.toml $$bench --corner tt || exit 1; done
+	for top in $(TOPS); do \
+	  for bench in $(BENCHES) $$([ $$top = tank ] && echo $(TANK_BENCHES)); do \
+	    signoff sim signoff/lerret.toml $$bench --corner tt -D variant=$$top || exit 1; \
+	  done; \
+	done
 
 # the whole circuit's benches at three crossings of the ranges, outside CI; writes doc/crossings.rst
 .PHONY: crossings
@@ -86,22 +94,33 @@ two-tone: netlists model layout extracted
 conv-reference: netlists layout extracted
 	$(PYTHON) benches/conv_reference.py
 
+# Touchstone files of the ESD networks and of both tops at every corner, outside CI; writes build/touchstone/
+.PHONY: touchstone
+touchstone: netlists layout extracted
+	$(PYTHON) benches/touchstone.py
+
 # every 2 kV mode at every corner, outside CI; writes doc/hbm.rst
 .PHONY: hbm
 hbm: netlists layout extracted
 	$(PYTHON) benches/hbm_record.py
 
-# every configuration, as CI runs them; a verdict other than PASS or OPEN fails the target
+# every configuration, as CI runs them, and the whole circuit once for each top; a verdict other than PASS or
+# OPEN fails the target
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 signoff: netlists model layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "=== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
-	  case "$$(tail -n 1 build/signoff-$$name.log)" in \
-	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "sign-off of $$config ended: $$(tail -n 1 build/signoff-$$name.log)"; status=1 ;; \
-	  esac; \
+	  tops=-; [ $$config = signoff/lerret.toml ] && tops="$(TOPS)"; \
+	  for top in $$tops; do \
+	    log=build/signoff-$$name.log; defines=; \
+	    [ $$top = - ] || { log=build/signoff-$$name-$$top.log; defines="-D variant=$$top"; }; \
+	    echo "=== signoff run $$config $$defines"; \
+	    signoff run $$config $$defines 2>&1 | tee $$log; \
+	    case "$$(tail -n 1 $$log)" in \
+	      "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	      *) echo "sign-off of $$config $$defines ended: $$(tail -n 1 $$log)"; status=1 ;; \
+	    esac; \
+	  done; \
 	done; exit $$status
 
 clean:

@@ -1,42 +1,98 @@
+import sys
+
+import numpy as np
+
 import rfmeas
 
-EMF = 1.0  # the AC source's magnitude in esd.sp
+EMF = 1.0  # the AC sources' magnitude in esd.sp
 Z0 = 50.0
+JUNCTION_FREQ = 2.44e9
+NETWORKS = ("lcd", "dist", "conv")
+OWN_NETWORK = {"tank": "lcd", "wide": "dist"}  # each top's network
+
+
+def added_susceptance_ms(v_pad):
+    # the network hangs on the line, so its admittance is the pad's less port 2's 1/z0
+    gamma = rfmeas.reflection(v_pad, EMF)
+    admittance = (1 - gamma) / (1 + gamma) / Z0 - 1 / Z0
+    return np.abs(admittance.imag) * 1e3
 
 
 def network(run, name):
-    ac = rfmeas.read_wrdata(run / f"{name}_ac.txt")
+    band = rfmeas.read_wrdata(run / f"{name}_band.txt")
     noise = rfmeas.read_wrdata(run / f"{name}_noise.txt")
+    fed1 = rfmeas.read_wrdata(run / f"{name}_fed1.txt")
+    fed2 = rfmeas.read_wrdata(run / f"{name}_fed2.txt")
+    if fed1.scale.shape != fed2.scale.shape or not np.allclose(fed1.scale, fed2.scale, rtol=1e-9):
+        raise rfmeas.MeasureError(f"{name}: the two port runs have different frequencies")
 
-    band = rfmeas.in_band(ac.scale)
-    freq = ac.scale[band]
-    loss = -rfmeas.db20(2 * ac["v(port2)"][band] / EMF)
-
+    # BAND
+    inside = rfmeas.in_band(band.scale)
+    freq = band.scale[inside]
+    loss = -rfmeas.db20(2 * band["v(p2)"][inside] / EMF)
     noise_band = rfmeas.in_band(noise.scale)
     nf = rfmeas.noise_figure_db(noise["inoise_spectrum"][noise_band])
+    loss_worst, loss_freq = rfmeas.worst(loss, freq, "max")
 
-    # the network hangs on the line, so its admittance is the pad's less port 2's 1/z0
-    gamma = rfmeas.reflection(ac["v(pad)"][band], EMF)
-    admittance = (1 - gamma) / (1 + gamma) / Z0 - 1 / Z0
+    # 0.1 TO 10 GHZ
+    s = rfmeas.two_port(fed1.scale, fed1["v(p1)"], fed1["v(p2)"], fed2["v(p1)"], fed2["v(p2)"], emf=EMF).s
+    wide_loss, wide_loss_freq = rfmeas.worst(-rfmeas.db20(s[:, 1, 0]), fed1.scale, "max")
+    wide_s11, wide_s11_freq = rfmeas.worst(rfmeas.db20(s[:, 0, 0]), fed1.scale, "max")
 
-    return (rfmeas.worst(loss, freq, "max"),
-            rfmeas.worst(nf, noise.scale[noise_band], "max")[0],
-            rfmeas.worst(abs(admittance.imag) * 1e3, freq, "max")[0])
-
-
-def measure(run):
-    (loss, loss_freq), nf, susceptance = network(run, "lcd")
-    (conv_loss, _), conv_nf, conv_susceptance = network(run, "conv")
     return {
-        "il_db": loss,
+        "il_db": loss_worst,
         "il_ghz": loss_freq / 1e9,
-        "nf_db": nf,
-        "conv_il_db": conv_loss,
-        "conv_nf_db": conv_nf,
-        "pad_b_ms": susceptance,
-        "conv_pad_b_ms": conv_susceptance,
+        "nf_db": rfmeas.worst(nf, noise.scale[noise_band], "max")[0],
+        "pad_b_ms": rfmeas.worst(added_susceptance_ms(band["v(p1)"][inside]), freq, "max")[0],
+        "wide_il_db": wide_loss,
+        "wide_il_ghz": wide_loss_freq / 1e9,
+        "wide_s11_db": wide_s11,
+        "wide_s11_ghz": wide_s11_freq / 1e9,
+        "wide_pad_b_ms": rfmeas.worst(added_susceptance_ms(fed1["v(p1)"]), fed1.scale, "max")[0],
     }
 
 
+def section_count(run):
+    """esd_section instances in esd_dist, read from the netlist that ran."""
+    netlist = rfmeas.read_netlist(run / "run.sp", run / "cells.spice")
+    line = netlist.subcircuits.get("esd_dist")
+    if line is None:
+        raise rfmeas.MeasureError("the netlist has no esd_dist")
+    count = sum(element.model == "esd_section" for element in line.values())
+    if count == 0:
+        raise rfmeas.MeasureError("esd_dist holds no esd_section")
+    return count
+
+
+def junctions(run):
+    """Both networks' junctions at 2.44 GHz, the line's as its sections times one section's."""
+    table = rfmeas.read_wrdata(run / "junctions.txt")
+    at = np.flatnonzero(np.isclose(table.scale, JUNCTION_FREQ, rtol=1e-6))
+    if at.size != 1:
+        raise rfmeas.MeasureError(f"junctions.txt: no single point at {JUNCTION_FREQ / 1e9} GHz")
+    return {
+        "lcd": float(table["lcd_junction_ff"][at[0]]),
+        "dist": float(table["section_junction_ff"][at[0]]) * section_count(run),
+    }
+
+
+def measure(run, top):
+    if top not in OWN_NETWORK:
+        raise rfmeas.MeasureError(f"unknown top '{top}'; one of {', '.join(OWN_NETWORK)}")
+    figures = {}
+    every = {name: network(run, name) for name in NETWORKS}
+    for name, values in every.items():
+        figures.update({f"{name}_{figure}": value for figure, value in values.items()})
+    caps = junctions(run)
+    figures.update({f"{name}_diode_cap_ff": value for name, value in caps.items()})
+
+    own = OWN_NETWORK[top]
+    figures.update({figure: every[own][figure] for figure in ("il_db", "il_ghz", "nf_db", "pad_b_ms")})
+    figures["diode_cap_ff"] = caps[own]
+    return figures
+
+
 if __name__ == "__main__":
-    rfmeas.run_post(measure, "esd_post")
+    if len(sys.argv) != 2:
+        sys.exit("esd_post: give the top, tank or wide")
+    rfmeas.run_post(lambda run: measure(run, sys.argv[1]), "esd_post")

@@ -15,7 +15,6 @@ from rfmeas.netlist import parent_text
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "lerret_tank.osdi"
-TOP = "lerret_tank"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -123,12 +122,12 @@ def tone_gain_db(path, amplitude):
 
 # TRANSISTORS
 
-def transistor_runs(env):
+def transistor_runs(env, top):
     folder = env["dir"]
     cells = [
         line.split()[1] for line in env["netlist"].read_text().splitlines() if line.lower().startswith(".subckt")
     ]
-    (folder / "parents.spice").write_text(parent_text(ROOT / "design" / f"{TOP}.spice", cells))
+    (folder / "parents.spice").write_text(parent_text(ROOT / "design" / f"{top}.spice", cells))
     amplitudes = [emf_amplitude(p) for p in TRANSISTOR_DBM]
     deck = write_deck(
         "transistor.sp",
@@ -138,7 +137,7 @@ def transistor_runs(env):
             "HEADER": env["header"],
             "NETLIST": env["netlist"],
             "PARENTS": folder / "parents.spice",
-            "TOP": TOP,
+            "TOP": top,
             "AMPLITUDES": " ".join(f"{a:.6g}" for a in amplitudes),
             "TRAN_STOP": f"{TRANSISTOR_STOP:.6g}",
         },
@@ -169,14 +168,15 @@ def transistor_runs(env):
 
 def fit(freq, impedance, admittance, gain, sweep_gain_db, idd, riref):
     at = pick(freq, FIT_FREQUENCIES)
-    rin, lin, cin = modelfit.fit_series_rlc(freq[at], impedance[at])
+    cpad, rin, lin, cin = modelfit.fit_input(freq[at], impedance[at])
     rout, lout, cout = modelfit.fit_parallel_rlc(freq[at], admittance[at])
     gm = modelfit.fit_transconductance(
-        freq[at], gain[at], rin, lin, cin, rout, lout, cout, load_admittance(freq[at])
+        freq[at], gain[at], cpad, rin, lin, cin, rout, lout, cout, load_admittance(freq[at])
     )
-    drive = abs(modelfit.control_per_emf(F0, rin, lin, cin))
+    drive = abs(modelfit.control_per_emf(F0, cpad, rin, lin, cin))
     isat, rms = modelfit.fit_saturation(TRANSISTOR_DBM, sweep_gain_db, gm, drive)
-    return modelfit.ModelParameters(rin, lin, cin, gm, isat, rout, lout, cout, idd, riref), drive, rms
+    parameters = modelfit.ModelParameters(cpad, rin, lin, cin, gm, isat, rout, lout, cout, idd, riref)
+    return parameters, drive, rms
 
 
 # MODEL
@@ -227,10 +227,13 @@ def law_compression_point(parameters, drive):
 
 
 def main():
+    if len(sys.argv) != 2 or not (ROOT / "design" / f"{sys.argv[1]}.spice").is_file():
+        fail("give the top level, lerret_tank or lerret_wide")
+    top = sys.argv[1]
     env = environment()
     write_spiceinit(env["dir"])
     try:
-        freq, v_in, impedance, admittance, gain, sweep_gain, idd, riref = transistor_runs(env)
+        freq, v_in, impedance, admittance, gain, sweep_gain, idd, riref = transistor_runs(env, top)
         parameters, drive, fit_rms = fit(freq, impedance, admittance, gain, sweep_gain, idd, riref)
         model_v_in, model_gain, sweep, model_sweep_gain, intercepts = model_runs(env, parameters, drive, freq)
 
@@ -266,6 +269,7 @@ def main():
         "p1db_dbm": p1db,
         "transistor_p1db_dbm": transistor_p1db,
         "fit_compression_rms_db": fit_rms,
+        "fit_cpad_ff": parameters.cpad * 1e15,
         "fit_rin_ohm": parameters.rin,
         "fit_lin_nh": parameters.lin * 1e9,
         "fit_cin_pf": parameters.cin * 1e12,

@@ -2,19 +2,21 @@ import re
 import subprocess
 import textwrap
 import time
+from pathlib import Path
 
 
-def sim_command(config, bench, corner):
-    return ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
+def sim_command(config, bench, corner, variant=None):
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
+    return command + ["-D", f"variant={variant}"] if variant else command
 
 
-def simulate(config, bench, corner, timeout, needed=()):
-    """One `signoff sim` of a bench at one corner, without mismatch samples.
+def simulate(config, bench, corner, timeout, needed=(), variant=None):
+    """One `signoff sim` of a bench at one corner, without mismatch samples, on the variant if one is given.
 
     Returns the printed figures, the rows' verdicts, signoff's words for the netlists, the run folder
     and the time taken. 'failed' is set when the run fails, prints nothing or misses a needed figure.
     """
-    command = sim_command(config, bench, corner)
+    command = sim_command(config, bench, corner, variant)
     began = time.monotonic()
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
@@ -25,26 +27,39 @@ def simulate(config, bench, corner, timeout, needed=()):
     outcome = {"seconds": time.monotonic() - began, "figures": {}, "rows": {}}
 
     # FIGURES
+    # signoff shortens a long line to its first figures and "and N more", so the rest are read from the
+    # post script's own log in the run folder.
+    netlists = re.search(r"^Not a sign-off\. (.*?); runs in (\S+)", output, re.M)
+    outcome["netlists"], outcome["folder"] = netlists.groups() if netlists else ("unknown netlists", "unknown")
     line = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
     if line:
-        for item in line.group(1).split(", "):
+        shown, cut = re.subn(r" and \d+ more$", "", line.group(1))
+        for item in shown.split(", "):
             figure, _, value = item.partition("=")
             try:
                 outcome["figures"][figure] = float(value)
             except ValueError:
                 outcome["failed"] = line.group(1)
                 break
+        if cut:
+            outcome["figures"] |= post_figures(Path(outcome["folder"]) / bench / corner / "post.log")
     missing = [figure for figure in needed if figure not in outcome["figures"]]
     if result.returncode != 0 or not outcome["figures"] or missing:
         lines = [text for text in output.splitlines() if text.strip()]
         outcome.setdefault("failed", lines[-1] if lines else f"exit {result.returncode} with no output")
 
-    # ROWS AND NETLISTS
+    # ROWS
     for name, verdict in re.findall(rf"^row (\S+), (\w+) .* at {re.escape(corner)}$", output, re.M):
         outcome["rows"][name] = verdict
-    netlists = re.search(r"^Not a sign-off\. (.*?); runs in (\S+)", output, re.M)
-    outcome["netlists"], outcome["folder"] = netlists.groups() if netlists else ("unknown netlists", "unknown")
     return outcome
+
+
+def post_figures(log):
+    """The "name = value" lines that rfmeas.run_post prints, or nothing where the log is missing."""
+    if not log.is_file():
+        return {}
+    found = re.findall(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M)
+    return {name: float(value) for name, value in found}
 
 
 def layout_source(outcome):

@@ -121,27 +121,32 @@ set diode_finger 5.0     ;# w/ng of DN1 and DP1
 set diode_length 0.13
 set finger_pitch 0.51    ;# gate to gate across a source strip shared by neighbouring devices
 
-proc diode_row {device prefix drain_length x0 y0} {
-    global diode_finger diode_length finger_pitch
-    set common [list w $diode_finger l $diode_length nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
-    set gate_step [expr {$drain_length + $diode_length}]
+# The strips and the diffusion's end are placed from the gate length, as the generator draws them.
+proc diode_row {device prefix drain_length x0 y0 {length ""} {units 4}} {
+    global diode_finger diode_length
+    if {$length eq ""} {set length $diode_length}
+    set common [list w $diode_finger l $length nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
+    set strip [expr {$length / 2.0 + 0.19}]    ;# gate centre to strip centre
+    set edge [expr {$strip + 0.15}]            ;# gate centre to diffusion end
+    set pitch [expr {2 * $strip}]
+    set gate_step [expr {$drain_length + $length}]
     set x $x0
     set drains {}
-    set sources [list [expr {$x0 - 0.255}]]
-    for {set unit 0} {$unit < 4} {incr unit} {
+    set sources [list [expr {$x0 - $strip}]]
+    for {set unit 0} {$unit < $units} {incr unit} {
         place $device ${prefix}_${unit}a $x $y0 [concat $common viasrc 100 viadrn 0]
         set right [expr {$x + $gate_step}]
         place $device ${prefix}_${unit}b $right $y0 [concat $common viasrc 0 viadrn 100]
 
         # long drain between the two gates
         if {$device eq "sg13_lv_nmos"} {set diffusion ndiff} else {set diffusion pdiff}
-        rect $diffusion [expr {$x + 0.405}] [expr {$y0 - $diode_finger / 2.0}] \
-            [expr {$right - 0.405}] [expr {$y0 + $diode_finger / 2.0}]
-        lappend drains [expr {$x + 0.255}] [expr {$right - 0.255}]
-        lappend sources [expr {$right + 0.255}]
-        set x [expr {$right + $finger_pitch}]
+        rect $diffusion [expr {$x + $edge}] [expr {$y0 - $diode_finger / 2.0}] \
+            [expr {$right - $edge}] [expr {$y0 + $diode_finger / 2.0}]
+        lappend drains [expr {$x + $strip}] [expr {$right - $strip}]
+        lappend sources [expr {$right + $strip}]
+        set x [expr {$right + $pitch}]
     }
-    return [list $drains $sources [expr {$x - $finger_pitch}]]
+    return [list $drains $sources [expr {$x - $pitch}]]
 }
 
 proc draw_esd_diodes {} {
@@ -231,6 +236,110 @@ proc draw_gate_diodes {} {
     pin G m2 $x [expr {$y0 / 2.0}]
 
     write_cell gate_diodes
+}
+
+# ESD_SECTION
+# DS1 in a substrate ring below DS2 in an n-well ring, each one diode_row unit of two fingers around its long
+# drain. Contact columns fill each drain under a Metal1 plate, and a Via1 array takes them up to a Metal2 plate
+# on the side of the drain next to the other row, where one wide Metal2 strap (RF) joins the two plates. A
+# wide tap along the outer side of each ring carries the discharge to its own Metal2 trunk, VSS under DS1 and
+# VDD over DS2. Both gate bars run above their rows and leave to the left on Metal2.
+
+set section_length 0.36
+set section_drain_n 11.0    ;# ad 55p over 5 um
+set section_drain_p 16.0    ;# ad 80p over 5 um
+set section_row_p 7.7       ;# DS2's row, DS1's at 0
+set trunk_width 2.4         ;# 0.4 A at 0.34 A per um2 of Metal2
+
+# Contact columns across a drain between its two strips, bottom to top under one Metal1 plate, and a Via1
+# array up to a Metal2 plate of the trunk width from plate_bottom. The contacts and the plate stop about 1 um
+# short of the gate bar and the tap, which keeps RF's wiring capacitance low. The array keeps clear of the
+# strips' own Via1, which Magic cuts on another grid.
+proc drain_columns {contact left right bottom top plate_bottom columns} {
+    global trunk_width
+    set step [expr {($right - $left) / double($columns)}]
+    for {set k 1} {$k < $columns} {incr k} {
+        set x [expr {$left + $k * $step}]
+        rect $contact [expr {$x - 0.08}] [expr {$bottom + 0.05}] [expr {$x + 0.08}] [expr {$top - 0.05}]
+    }
+    rect m1 [expr {$left - 0.15}] $bottom [expr {$right + 0.15}] $top
+    via 1 [expr {$left + 0.4}] [expr {$plate_bottom + 0.05}] [expr {$right - 0.4}] \
+        [expr {$plate_bottom + $trunk_width - 0.05}]
+}
+
+# A wide tap along the outside of a ring's side, contacts (psc or nsc) from y1 to y2 with Via1 rows up to
+# Metal2. One of y1 and y2 must meet the ring's own contact row, so that the two make one array.
+proc tap_strip {contact left right y1 y2} {
+    if {$contact eq "psc"} {set diffusion psd} else {set diffusion nsd}
+    rect $diffusion [expr {$left - 0.15}] [expr {$y1 - 0.07}] [expr {$right + 0.15}] [expr {$y2 + 0.07}]
+    rect m1 [expr {$left - 0.08}] [expr {$y1 - 0.07}] [expr {$right + 0.08}] [expr {$y2 + 0.07}]
+    set x1 [expr {$left + 0.22}]
+    set x2 [expr {$right - 0.22}]
+    rect $contact $x1 $y1 $x2 $y2
+    via 1 $x1 [expr {$y1 + 0.03}] $x2 [expr {$y2 - 0.03}]
+}
+
+# A gate bar from the last gate's contact to a via at x_via, and on Metal2 to the pin left of the rings.
+proc gate_bar {name x_via y last left} {
+    wire m1 0.21 $x_via $y [expr {$last + 0.1}] $y
+    via 1 [expr {$x_via - 0.1}] [expr {$y - 0.1}] [expr {$x_via + 0.1}] [expr {$y + 0.1}]
+    wire m2 0.3 $x_via $y [expr {$left - 0.5}] $y
+    pin $name m2 [expr {$left - 0.3}] $y
+}
+
+proc draw_esd_section {} {
+    global diode_finger section_length section_drain_n section_drain_p section_row_p trunk_width
+    new_cell esd_section
+    set gate_step [expr {$section_drain_p + $section_length}]
+    set left -1.5                                     ;# ring sides
+    set right [expr {$gate_step + 0.52 + 1.1}]
+    set middle [expr {$gate_step / 2.0}]
+    set bar [expr {$diode_finger / 2.0 + 0.22}]       ;# gate bar over a row's centre
+    set tap_height 1.6                                ;# five rows of contacts
+    set p_y $section_row_p
+
+    # DS1, centred under DS2
+    set n_x [expr {$middle - ($section_drain_n + $section_length) / 2.0}]
+    lassign [diode_row sg13_lv_nmos ds1 $section_drain_n $n_x 0 $section_length 1] drains sources last
+    drain_columns ndc {*}$drains -2.0 1.6 [expr {1.6 - $trunk_width}] 10
+    gate_bar GN [expr {$n_x - 0.9}] $bar $last $left
+
+    # DS1's ring, tap and VSS trunk
+    set tap_top -3.07
+    tap_ring psub $left [expr {$tap_top - 0.08}] $right 3.2
+    tap_strip psc $left $right [expr {$tap_top - $tap_height}] $tap_top
+    foreach x $sources {
+        wire m1 0.26 $x 0 $x [expr {$tap_top + 0.1}]
+    }
+    set trunk_top [expr {$tap_top + 0.27}]
+    rect m2 $left [expr {$trunk_top - $trunk_width}] $right $trunk_top
+    pin VSS m2 $middle [expr {$trunk_top - $trunk_width / 2.0}]
+
+    # DS2
+    lassign [diode_row sg13_lv_pmos ds2 $section_drain_p 0 $p_y $section_length 1] drains sources last
+    drain_columns pdc {*}$drains [expr {$p_y - 2.0}] [expr {$p_y + 1.6}] [expr {$p_y - 1.6}] 15
+    gate_bar GP -0.9 [expr {$p_y + $bar}] $last $left
+
+    # DS2's well, tap and VDD trunk
+    set well_bottom 4.5
+    set tap_bottom [expr {$p_y + 3.17}]
+    set tap_top [expr {$tap_bottom + $tap_height}]
+    tap_ring nwell $left $well_bottom $right [expr {$tap_bottom + 0.08}]
+    tap_strip nsc $left $right $tap_bottom $tap_top
+    rect nwell [expr {$left - 0.39}] $tap_bottom [expr {$right + 0.39}] [expr {$tap_top + 0.39}]
+    foreach x $sources {
+        wire m1 0.26 $x $p_y $x $well_bottom
+    }
+    set trunk_bottom [expr {$tap_bottom - 0.02}]
+    rect m2 $left $trunk_bottom $right [expr {$trunk_bottom + $trunk_width}]
+    pin VDD m2 $middle [expr {$trunk_bottom + $trunk_width / 2.0}]
+
+    # RF strap between the drain plates
+    set strap_x1 [expr {$middle - $trunk_width / 2.0}]
+    set strap_x2 [expr {$middle + $trunk_width / 2.0}]
+    rect m2 $strap_x1 1.5 $strap_x2 [expr {$p_y - 1.5}]
+    pin RF m2 $middle [expr {$p_y / 2.0}]
+    write_cell esd_section
 }
 
 # ESD_TANKS

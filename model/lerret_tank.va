@@ -8,13 +8,15 @@ module lerret_tank(rfin, out, vdd, vss, en, trim1, trim0, iref);
     electrical rfin, out, vdd, vss, en, trim1, trim0, iref;
     electrical series, gate;
 
+    branch (rfin, vss) input_pad;
     branch (rfin, series) input_rl;
     branch (series, gate) input_l;
     branch (gate, vss) input_c;
     branch (vdd, out) load_rc;
     branch (vdd, out) load_l;
 
-    // INPUT SERIES NETWORK
+    // INPUT NETWORK
+    parameter real cpad = 0 from [0:inf);           // pad to VSS, ahead of the series R, L and C
     parameter real rin = 50 from (0:inf);
     parameter real lin = 5e-9 from (0:inf);
     parameter real cin = 1e-12 from (0:inf);
@@ -42,7 +44,8 @@ module lerret_tank(rfin, out, vdd, vss, en, trim1, trim0, iref);
         // ENABLE
         enable = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
 
-        // INPUT: SERIES R, L AND THE GATE CAPACITANCE
+        // INPUT: PAD CAPACITANCE, SERIES R, L AND THE GATE CAPACITANCE
+        I(input_pad) <+ cpad * ddt(V(input_pad));
         V(input_rl) <+ rin * I(input_rl);
         V(input_l) <+ lin * ddt(I(input_l));
         I(input_c) <+ cin * ddt(V(input_c));

@@ -12,9 +12,15 @@ from .intercept import emf_amplitude
 RS = 50.0
 DESCRIBING_POINTS = 512  # samples of one period for the tanh fundamental
 
+# PAD CAPACITANCE SEARCH
+CPAD_LIMIT = 5e-12  # F
+CPAD_STEP = 5e-15
+INPUT_TOLERANCE = 1.0  # ohm, worst model impedance error over the fit frequencies
+
 
 @dataclass
 class ModelParameters:
+    cpad: float  # pad to VSS, F
     rin: float  # input series network, ohm, H, F
     lin: float
     cin: float
@@ -45,13 +51,18 @@ def _reactance_fit(omega, values, name):
     return a, b
 
 
-def _fit_network(freq, values, name, kind):
-    """Mean real part, and a and b of the imaginary part a w - b / w, from a few frequencies."""
+def _checked(freq, values, name, kind):
     freq = increasing(f"{name} frequencies", freq)
     values = finite(f"{name} {kind}", values)
     same_length(freq=freq, values=values)
     if freq.size < 3:
         raise MeasureError(f"{name} fit: {freq.size} frequencies, at least 3 needed")
+    return freq, values
+
+
+def _fit_network(freq, values, name, kind):
+    """Mean real part, and a and b of the imaginary part a w - b / w, from a few frequencies."""
+    freq, values = _checked(freq, values, name, kind)
     real = float(np.mean(values.real))
     if not real > 0:
         raise MeasureError(f"{name} fit: the real part {real:.3g} is not positive")
@@ -64,6 +75,60 @@ def fit_series_rlc(freq, impedance):
     return resistance, inductance, 1.0 / elastance
 
 
+def fit_input(freq, impedance):
+    """Pad capacitance, then series R, L and C behind it, from an impedance at a few frequencies.
+
+    cpad is searched from 0 to CPAD_LIMIT for the least squared error of the whole input, with the series
+    network fitted to what is left once cpad is taken off at each trial value.
+    """
+    freq, impedance = _checked(freq, impedance, "input", "impedance")
+    omega = 2 * np.pi * freq
+
+    def series(cpad):
+        return fit_series_rlc(freq, 1.0 / (1.0 / impedance - 1j * omega * cpad))
+
+    def cost(cpad):
+        try:
+            rin, lin, cin = series(cpad)
+        except MeasureError:
+            return math.inf
+        return float(np.sum(np.abs(input_impedance(freq, cpad, rin, lin, cin) - impedance) ** 2))
+
+    # SCAN, THEN REFINE
+    # A trial cpad that leaves a non-positive series element costs inf. The scan is fine enough that
+    # the best step's neighbours bracket the minimum.
+    grid = np.arange(0.0, CPAD_LIMIT + 0.5 * CPAD_STEP, CPAD_STEP)
+    costs = np.array([cost(c) for c in grid])
+    if not np.any(np.isfinite(costs)):
+        raise MeasureError(
+            f"input fit: no pad capacitance up to {CPAD_LIMIT * 1e12:g} pF leaves positive series elements"
+        )
+    best = int(np.argmin(costs))
+    if best == grid.size - 1:
+        raise MeasureError(
+            f"input fit: the best pad capacitance lies at the top of the search, {CPAD_LIMIT * 1e12:g} pF"
+        )
+    low, high = grid[max(best - 1, 0)], grid[best + 1]
+    result = minimize_scalar(
+        lambda picofarad: cost(picofarad * 1e-12),
+        bounds=(low * 1e12, high * 1e12),
+        method="bounded",
+        options={"xatol": 1e-6},
+    )
+    cpad = float(grid[best])
+    if result.success and result.fun < costs[best]:
+        cpad = float(result.x) * 1e-12
+
+    rin, lin, cin = series(cpad)
+    worst = float(np.max(np.abs(input_impedance(freq, cpad, rin, lin, cin) - impedance)))
+    if worst > INPUT_TOLERANCE:
+        raise MeasureError(
+            f"input fit: the model is up to {worst:.3g} ohm off the impedance, over {INPUT_TOLERANCE:g} ohm "
+            f"(cpad {cpad * 1e15:.1f} fF)"
+        )
+    return cpad, rin, lin, cin
+
+
 def fit_parallel_rlc(freq, admittance):
     """Parallel R, L and C from an admittance at a few frequencies."""
     conductance, capacitance, reciprocal_inductance = _fit_network(freq, admittance, "output", "admittance")
@@ -72,9 +137,15 @@ def fit_parallel_rlc(freq, admittance):
 
 # TRANSFER
 
-def input_impedance(freq, rin, lin, cin):
+def series_impedance(freq, rin, lin, cin):
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     return rin + 1j * omega * lin + 1.0 / (1j * omega * cin)
+
+
+def input_impedance(freq, cpad, rin, lin, cin):
+    """cpad at the pad in parallel with the series network."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    return 1.0 / (1j * omega * cpad + 1.0 / series_impedance(freq, rin, lin, cin))
 
 
 def output_admittance(freq, rout, lout, cout):
@@ -82,28 +153,30 @@ def output_admittance(freq, rout, lout, cout):
     return 1.0 / rout + 1j * omega * cout + 1.0 / (1j * omega * lout)
 
 
-def control_per_emf(freq, rin, lin, cin, rs=RS):
+def control_per_emf(freq, cpad, rin, lin, cin, rs=RS):
     """Voltage across the input capacitor per volt of source EMF."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    return 1.0 / ((rs + input_impedance(freq, rin, lin, cin)) * 1j * omega * cin)
+    pad = input_impedance(freq, cpad, rin, lin, cin)
+    current = pad / (rs + pad) / series_impedance(freq, rin, lin, cin)
+    return current / (1j * omega * cin)
 
 
 def model_gain(freq, parameters, load_admittance, rs=RS):
     """Small-signal gain of the model against the available voltage, half the EMF, as a complex ratio."""
     p = parameters
-    control = control_per_emf(freq, p.rin, p.lin, p.cin, rs)
+    control = control_per_emf(freq, p.cpad, p.rin, p.lin, p.cin, rs)
     total = output_admittance(freq, p.rout, p.lout, p.cout) + load_admittance
     return -2.0 * p.gm * control / total
 
 
-def fit_transconductance(freq, gain, rin, lin, cin, rout, lout, cout, load_admittance, rs=RS):
+def fit_transconductance(freq, gain, cpad, rin, lin, cin, rout, lout, cout, load_admittance, rs=RS):
     """gm that puts the model's gain magnitude on the measured one, least squares in dB."""
     freq = increasing("gain frequencies", freq)
     gain = finite("gain", gain)
     same_length(freq=freq, gain=gain)
     if np.any(gain == 0):
         raise MeasureError("gm fit: zero gain")
-    unit = ModelParameters(rin, lin, cin, 1.0, 1.0, rout, lout, cout, 0.0, 1.0)
+    unit = ModelParameters(cpad, rin, lin, cin, 1.0, 1.0, rout, lout, cout, 0.0, 1.0)
     shape = np.abs(model_gain(freq, unit, load_admittance, rs))
     return float(np.exp(np.mean(np.log(np.abs(gain) / shape))))
 

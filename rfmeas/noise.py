@@ -6,8 +6,8 @@ NEEDED = ("source", "m1", "m2")
 SUM_TOLERANCE = 1.0  # percent
 
 SOURCE = "rsource"
-INDUCTORS = {"xlg": "lg", "xls": "ls", "xld": "ld"}  # ind_q10 instances of lerret_tank
-ESD_CELLS = {"esd_lcd", "esd_tanks", "esd_diodes"}
+INDUCTORS = {"xlg": "lg", "xls": "ls", "xld": "ld"}  # ind_q10 instances of either top
+ESD_CELLS = {"esd_lcd", "esd_tanks", "esd_diodes", "esd_dist", "esd_section"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 
 

@@ -13,7 +13,7 @@ FREQ = np.array([2.40e9, 2.45e9, 2.48e9])
 DRIVE = 0.5  # control volts per EMF volt at the input resonance
 LOAD = 1 / 2e3 + 2j * np.pi * FREQ * 200e-15
 KNOWN = modelfit.ModelParameters(
-    rin=45.0, lin=2.5e-9, cin=1.3e-12, gm=0.09, isat=0.01, rout=110.0, lout=12e-9, cout=0.2e-12, idd=6.7e-3,
+    cpad=0.4e-12, rin=45.0, lin=2.5e-9, cin=1.3e-12, gm=0.09, isat=0.01, rout=110.0, lout=12e-9, cout=0.2e-12, idd=6.7e-3,
     riref=6.5e3,
 )
 
@@ -21,7 +21,7 @@ KNOWN = modelfit.ModelParameters(
 # NETWORK FITS
 
 def test_series_network_comes_back():
-    impedance = modelfit.input_impedance(FREQ, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+    impedance = modelfit.series_impedance(FREQ, KNOWN.rin, KNOWN.lin, KNOWN.cin)
     rin, lin, cin = modelfit.fit_series_rlc(FREQ, impedance)
     assert (rin, lin, cin) == pytest.approx((KNOWN.rin, KNOWN.lin, KNOWN.cin), rel=1e-6)
 
@@ -40,9 +40,48 @@ def test_capacitive_slope_is_no_series_network():
 
 
 def test_negative_resistance_fails():
-    impedance = modelfit.input_impedance(FREQ, -5.0, KNOWN.lin, KNOWN.cin)
+    impedance = modelfit.series_impedance(FREQ, -5.0, KNOWN.lin, KNOWN.cin)
     with pytest.raises(rfmeas.MeasureError, match="real part"):
         modelfit.fit_series_rlc(FREQ, impedance)
+
+
+def test_pad_and_series_network_come_back():
+    # the wide top's input: a flat reactance and a rising real part, which no series network gives alone
+    impedance = modelfit.input_impedance(FREQ, 0.96e-12, 36.0, 5.2e-9, 1.18e-12)
+    with pytest.raises(rfmeas.MeasureError, match="non-positive"):
+        modelfit.fit_series_rlc(FREQ, impedance)
+    cpad, rin, lin, cin = modelfit.fit_input(FREQ, impedance)
+    assert (cpad, rin, lin, cin) == pytest.approx((0.96e-12, 36.0, 5.2e-9, 1.18e-12), rel=1e-3)
+
+
+def test_series_network_gives_no_pad_capacitance():
+    impedance = modelfit.series_impedance(FREQ, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+    cpad, rin, lin, cin = modelfit.fit_input(FREQ, impedance)
+    assert cpad == pytest.approx(0.0, abs=1e-15)
+    assert (rin, lin, cin) == pytest.approx((KNOWN.rin, KNOWN.lin, KNOWN.cin), rel=1e-4)
+
+
+def test_no_pad_capacitance_makes_a_series_network():
+    # a negative real part stays negative whatever is taken off in parallel, and a parallel resonance's
+    # reactance falls with frequency
+    negative = modelfit.series_impedance(FREQ, -5.0, KNOWN.lin, KNOWN.cin)
+    parallel = 1 / modelfit.output_admittance(FREQ, 100.0, 3e-9, 1.5e-12)
+    for impedance in (negative, parallel):
+        with pytest.raises(rfmeas.MeasureError, match="positive series elements"):
+            modelfit.fit_input(FREQ, impedance)
+
+
+def test_input_far_off_the_model_fails():
+    impedance = modelfit.series_impedance(FREQ, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+    impedance[1] += 5.0
+    with pytest.raises(rfmeas.MeasureError, match="ohm off the impedance"):
+        modelfit.fit_input(FREQ, impedance)
+
+
+def test_input_fit_needs_three_frequencies():
+    impedance = modelfit.input_impedance(FREQ[:2], KNOWN.cpad, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+    with pytest.raises(rfmeas.MeasureError, match="at least 3"):
+        modelfit.fit_input(FREQ[:2], impedance)
 
 
 def test_garbled_admittance_fails():
@@ -53,7 +92,7 @@ def test_garbled_admittance_fails():
 
 
 def test_too_few_frequencies_fail():
-    impedance = modelfit.input_impedance(FREQ[:2], KNOWN.rin, KNOWN.lin, KNOWN.cin)
+    impedance = modelfit.series_impedance(FREQ[:2], KNOWN.rin, KNOWN.lin, KNOWN.cin)
     with pytest.raises(rfmeas.MeasureError, match="at least 3"):
         modelfit.fit_series_rlc(FREQ[:2], impedance)
 
@@ -63,7 +102,7 @@ def test_too_few_frequencies_fail():
 def test_gm_comes_back_from_the_gain():
     gain = modelfit.model_gain(FREQ, KNOWN, LOAD)
     gm = modelfit.fit_transconductance(
-        FREQ, gain, KNOWN.rin, KNOWN.lin, KNOWN.cin, KNOWN.rout, KNOWN.lout, KNOWN.cout, LOAD
+        FREQ, gain, KNOWN.cpad, KNOWN.rin, KNOWN.lin, KNOWN.cin, KNOWN.rout, KNOWN.lout, KNOWN.cout, LOAD
     )
     assert gm == pytest.approx(KNOWN.gm, rel=1e-9)
 
@@ -77,9 +116,26 @@ def test_gain_doubles_with_gm():
 def test_gain_is_inverting():
     # at the input resonance the control voltage lags the EMF by 90 degrees; the drain current inverts it
     gain = modelfit.model_gain(np.array([2.45e9]), KNOWN, np.array([1 / 2e3]))
-    control = modelfit.control_per_emf(2.45e9, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+    control = modelfit.control_per_emf(2.45e9, KNOWN.cpad, KNOWN.rin, KNOWN.lin, KNOWN.cin)
     total = modelfit.output_admittance(2.45e9, KNOWN.rout, KNOWN.lout, KNOWN.cout) + 1 / 2e3
     assert gain[0] == pytest.approx(-2 * KNOWN.gm * control / total)
+
+
+def test_control_voltage_against_nodal_analysis():
+    # source, pad and gate nodes solved directly, with cpad at the pad and the series network to the gate
+    omega = 2 * np.pi * FREQ
+    for index, w in enumerate(omega):
+        source = 1 / modelfit.RS
+        series = 1 / (KNOWN.rin + 1j * w * KNOWN.lin)
+        nodes = np.array([
+            [source + 1j * w * KNOWN.cpad + series, -series],
+            [-series, series + 1j * w * KNOWN.cin],
+        ])
+        pad, gate = np.linalg.solve(nodes, [source, 0.0])
+        control = modelfit.control_per_emf(FREQ[index], KNOWN.cpad, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+        assert control == pytest.approx(gate, rel=1e-9)
+        impedance = modelfit.input_impedance(FREQ[index], KNOWN.cpad, KNOWN.rin, KNOWN.lin, KNOWN.cin)
+        assert impedance == pytest.approx(modelfit.RS * pad / (1 - pad), rel=1e-9)
 
 
 # TANH LAW
@@ -137,7 +193,7 @@ def test_expanding_sweep_fails():
 def test_model_card_names_every_parameter():
     card = KNOWN.card()
     assert card.startswith(".model lerret lerret_tank ")
-    for name in ("rin", "lin", "cin", "gm", "isat", "rout", "lout", "cout", "idd", "riref"):
+    for name in ("cpad", "rin", "lin", "cin", "gm", "isat", "rout", "lout", "cout", "idd", "riref"):
         assert f" {name}=" in card
 
 

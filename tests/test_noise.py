@@ -43,6 +43,16 @@ def test_extracted_core_by_nets(netlist):
     assert group("rsource") == "source"
 
 
+def test_distributed_line_is_esd(cases):
+    wide = rfmeas.read_netlist(cases / "noise_wide_run.sp", cases / "noise_cells.spice", cases / "noise_wide_cells.spice")
+    group = classify(wide)
+    assert group("r.xdut.xesd.xl1.rser") == "esd"
+    assert group("n.xdut.xesd.xs0.xds1.nsg13_lv_nmos") == "esd"
+    assert group("n.xdut.xesd.xs1.xds2.nsg13_lv_pmos") == "esd"
+    assert group("r.xdut.xlg.rser") == "lg"
+    assert group("n.xdut.xcore.x2.nsg13_lv_nmos") == "m2"
+
+
 def test_device_in_no_group(netlist):
     group = classify(netlist)
     assert group("n.xdut.xclamp.xm1.nsg13_lv_nmos") == "rest"

@@ -1,4 +1,4 @@
-lerret-tank on transistors, small signal and compression at 2.45 GHz for the model fit
+@TOP@ on transistors, small signal and compression at 2.45 GHz for the model fit
 .include @HEADER@
 .include @NETLIST@
 .include @PARENTS@

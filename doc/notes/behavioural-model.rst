@@ -3,7 +3,7 @@ Behavioural model and its fit
 
 The Verilog-A model (model/lerret_tank.va, compiled by `make model`) has the eight pins of the IP and three parts:
 
-- an input series network from RFIN to VSS, ``Zin = rin + j w lin + 1/(j w cin)``, whose capacitor voltage ``vc`` stands for M1's gate-source voltage;
+- an input network from RFIN to VSS, a pad capacitance ``cpad`` in parallel with the series network ``rin + j w lin + 1/(j w cin)``, whose capacitor voltage ``vc`` stands for M1's gate-source voltage;
 - a drain current from OUT to VSS, ``enable (idd + isat tanh(gm vc / isat))``, where ``enable`` rises from 0 to 1 as EN passes half of VDD;
 - an output network from OUT to VDD, ``rout`` in parallel with ``lout`` and ``cout``.
 
@@ -18,7 +18,7 @@ The model bench (benches/model.py, a command bench of signoff/lerret.toml) runs 
 - AC with 1 A stepped into OUT and the source at rest, giving the output admittance once the 200 fF and 2 kohm load is taken off;
 - a tone at 2.45 GHz at -40, -24, -20, -16, -12, -8, -4 and 0 dBm available, each run for 12 ns from the operating point and read over its last 12 cycles.
 
-``idd`` and ``riref`` come from the supply current and the IREF voltage of the smallest tone run. ``rin``, ``lin`` and ``cin`` come from a least-squares fit of ``Zin`` at 2.40, 2.45 and 2.48 GHz, and ``rout``, ``lout`` and ``cout`` likewise from the admittance. ``gm`` puts the model's gain on the transistors' in the least-squares sense in dB, and ``isat`` fits the tanh law's compression to the tone sweep. The bench fails when a fitted element is not positive, when the sweep compresses by less than 1 dB, or when the ``isat`` search ends at its edge.
+``idd`` and ``riref`` come from the supply current and the IREF voltage of the smallest tone run. The input comes from ``Zin`` at 2.40, 2.45 and 2.48 GHz. For each trial ``cpad`` from 0 to 5 pF, ``j w cpad`` is taken off ``1/Zin`` and ``rin``, ``lin`` and ``cin`` are fitted by least squares to the impedance that is left. The bench keeps the ``cpad`` whose whole input network has the least squared error against ``Zin``, found by a 5 fF scan and a bounded scalar search around its best step. ``rout``, ``lout`` and ``cout`` come from a least-squares fit of the admittance. ``gm`` puts the model's gain on the transistors' in the least-squares sense in dB, and ``isat`` fits the tanh law's compression to the tone sweep. The bench fails when a fitted element is not positive for every ``cpad``, when the best ``cpad`` is at the top of its search, when the input network is more than 1 ohm off ``Zin`` at a fit frequency, when the sweep compresses by less than 1 dB, or when the ``isat`` search ends at its edge.
 
 The compiled model is then run through the same AC, a compression sweep around its own 1 dB point and two tones at 2.44 and 2.45 GHz, 20 and 15 dB under that point, each read over 100 ns after 20 ns. The bench also fails when the compiled model's gain is more than 0.05 dB off its own equations, when the two tone levels give intercepts more than 1 dB apart, or when the two-tone intercept is more than 0.5 dB off the tanh law's ``2 isat / gm``.
 
@@ -37,7 +37,7 @@ ff_cold  0.018 dB   0.14 dB    -2.8 dBm   -11.7 dBm  -11.1 dBm  155 mS     11.8 
 ff_hot   0.021 dB   0.13 dB    -2.1 dBm   -11.0 dBm  -10.8 dBm  116 mS     11.9 mA
 ======== ========== ========== ========== ========== ========== ========== ==========
 
-The gain error is at 2.45 GHz (the model_agreement row) and the band error is the largest over 2.40 to 2.48 GHz. The model's S11 at 2.45 GHz is within 0.1 dB of the transistors' at every corner.
+These runs predate ``cpad`` (doc/notes/model-input-fit.rst has the runs with it). The gain error is at 2.45 GHz (the model_agreement row) and the band error is the largest over 2.40 to 2.48 GHz. The model's S11 at 2.45 GHz is within 0.1 dB of the transistors' at every corner.
 
 The model's intercept is lower than the transistors'. The transistors hold their gain longer and then compress faster than a tanh (0.19 dB down at -16 dBm, 0.75 dB at -12 dBm, 2.06 dB at -8 dBm at tt), so the fitted law puts its knee about 1 dB early and its intercept, 8.9 dB over its own 1 dB point, a few dB under the transistors' two-tone (doc/two-tone.rst). The iip3 row is therefore judged on a conservative figure.
 

@@ -1,6 +1,3 @@
-lerret-tank supply power enabled and supply current disabled
-.include ../design/lerret_tank.spice
-
 * SUPPLY AND BIAS
 Vsupply vsup 0 {vdd}
 Rsupply vsup vdd 0.5
@@ -22,8 +19,6 @@ Cload out 0 200f
 Cblock out load 10p
 Rload load 0 2k
 
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
-
 .control
 save v(vdd) v(iref) i(vsupply)
 tran 1n 2.5u
@@ -40,4 +35,3 @@ meas tran off_amps avg i(vsupply) from=2.2u to=2.5u
 let off_ua = -off_amps * 1e6
 print off_ua
 .endc
-.end

@@ -1,6 +1,3 @@
-lerret-tank from power-up through enable, 2.45 GHz tone from 50 ohm
-.include ../design/lerret_tank.spice
-
 .param tone_start=3.5u f0=2.45g
 * -40 dBm available from 50 ohm is an EMF of 6.325 mV peak
 .param emf=6.3246m
@@ -24,8 +21,6 @@ Rsource rf_emf rfin 50
 Cload out 0 200f
 Rload out 0 2k
 
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
-
 .control
 save v(rf_emf) v(rfin) v(out) v(vdd) v(xdut.gate) i(vsupply) v(xdut.xclamp.drive)
 tran 20p 3.556u 0 0.1n
@@ -48,4 +43,3 @@ set wr_singlescale
 set wr_vecnames
 wrdata function_out.txt v(out) v(rf_emf) v(xdut.gate)
 .endc
-.end

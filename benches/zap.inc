@@ -1,6 +1,3 @@
-lerret-tank 8 V zap from 50 ohm into the pad, VDD floating
-.include ../design/lerret_tank.spice
-
 * ZAP SOURCE
 Vzap zap_emf 0 pulse(0 8 1n 2n 2n 100n 1)
 Rzap zap_emf rfin 50
@@ -15,7 +12,6 @@ Riref iref 0 1meg
 Cload out 0 200f
 Rload out 0 2k
 
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 .ic v(vdd)=0
 
 .control
@@ -30,4 +26,3 @@ meas tran gate_stress_v max v(xdut.gate)
 meas tran clamp_drive_v find v(xdut.xclamp.drive) at=100n
 meas tran vdd_end_v find v(vdd) at=100n
 .endc
-.end

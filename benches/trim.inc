@@ -1,6 +1,3 @@
-lerret-tank trim codes, M1 current, gain and noise figure at 2.45 GHz for each code
-.include ../design/lerret_tank.spice
-
 .param trim1_on=0 trim0_on=0
 
 * SUPPLY AND BIAS
@@ -22,8 +19,6 @@ Vrf rf_emf 0 dc 0 ac 1
 Rsource rf_emf rfin 50
 Cload out 0 200f
 Rload out 0 2k noisy=0
-
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
 
 .control
 set wr_singlescale
@@ -62,4 +57,3 @@ foreach code 00 01 10 11
   wrdata trim_noise_{$code}.txt inoise_spectrum
 end
 .endc
-.end

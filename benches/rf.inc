@@ -1,6 +1,3 @@
-lerret-tank gain, match and noise figure at the pad from 2.3 to 2.6 GHz, for the datasheet plots
-.include ../design/lerret_tank.spice
-
 * SUPPLY AND BIAS
 Vsupply vsup 0 {vdd}
 Rsupply vsup vdd 0.5
@@ -21,8 +18,6 @@ Cload out 0 200f
 * the next stage's input noise belongs to the next stage's own noise figure
 Rload out 0 2k noisy=0
 
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,13 +28,17 @@ let source_dtemp = 16.85 - $temp
 alter rsource dtemp = $&source_dtemp
 
 * GAIN AND MATCH
-* 5 MHz steps, so 2.40, 2.45 and 2.48 GHz are points of the sweep
-ac lin 61 2.30g 2.60g
-wrdata sweep_ac.txt v(rfin) v(out)
+ac lin 9 2.40g 2.48g
+wrdata rf_ac.txt v(rfin) v(out)
 
 * NOISE
-noise v(out) Vrf lin 61 2.30g 2.60g
+noise v(out) Vrf lin 9 2.40g 2.48g
 setplot previous
-wrdata sweep_noise.txt inoise_spectrum
+wrdata rf_noise.txt inoise_spectrum
+
+* DEVICE NOISE AT 2.45 GHZ
+* Some part names hold spaces, which wrdata cannot carry, so the plot goes out as an ASCII raw file.
+noise v(out) Vrf lin 1 2.45g 2.45g 1
+set filetype=ascii
+write noise_devices.raw
 .endc
-.end

@@ -1,6 +1,3 @@
-lerret-tank two-tone intermodulation at 2.44 and 2.45 GHz from 50 ohm
-.include ../design/lerret_tank.spice
-
 * SUPPLY AND BIAS
 Vsupply vsup 0 {vdd}
 Rsupply vsup vdd 0.5
@@ -21,8 +18,6 @@ Rsource rf_emf rfin 50
 Cload out 0 200f
 Rload out 0 2k
 
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -41,4 +36,3 @@ foreach emf 0.0112468 0.02 0.0355656
   set index = "$&next"
 end
 .endc
-.end

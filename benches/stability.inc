@@ -1,6 +1,3 @@
-lerret-tank two-port from pad to output, 50 ohm ports, 0.1 to 10 GHz
-.include ../design/lerret_tank.spice
-
 * SUPPLY AND BIAS
 Vsupply vsup 0 {vdd}
 Rsupply vsup vdd 0.5
@@ -24,8 +21,6 @@ Cblock out_port out 1u
 Cload out 0 200f
 Rload out 0 2k
 
-Xdut rfin out vdd 0 en trim1 trim0 iref lerret_tank
-
 .control
 save v(rfin) v(out_port)
 set wr_singlescale
@@ -37,4 +32,3 @@ alter V2 ac = 1
 ac dec 40 0.1g 10g
 wrdata port2_fed.txt v(rfin) v(out_port)
 .endc
-.end

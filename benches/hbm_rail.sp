@@ -1,18 +1,0 @@
-lerret-tank 2 kV human-body model, VDD positive to VSS, pad floating
-.include ../design/lerret_tank.spice
-.include hbm_source.spice
-
-Xhbm vdd 0 hbm_source volts=2000
-Vground vss 0 0
-Rfloat rfin 0 1g
-
-* UNUSED PINS
-Rout out 0 1g
-Ren en 0 1g
-Rtrim0 trim0 0 1g
-Rtrim1 trim1 0 1g
-Riref iref 0 1g
-
-Xdut rfin out vdd vss en trim1 trim0 iref lerret_tank
-.include hbm_figures.inc
-.end

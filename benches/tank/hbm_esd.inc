@@ -1,0 +1,25 @@
+* The RF benches' reltol of 1e-4 held the step under 0.1 ps from the first picosecond at ss_cold and ss_hot,
+* and those runs passed 20 minutes. Volts and amperes of the discharge need no more than ngspice's default.
+.option reltol=1e-3
+.control
+save v(rfin) v(vdd) v(vss) v(xdut.gate) v(xdut.src) l.xdut.xlg.lser#branch
+save v(xdut.xesd.ap) v(xdut.xesd.kn) l.xdut.xesd.xlt1.lser#branch l.xdut.xesd.xlt2.lser#branch
+tran 0.1n 600n 0 1n uic
+.include ../hbm_figures.inc
+
+* TANK DIODES
+let dn1_drain_gate = abs(v(xdut.xesd.kn) - v(vss))
+let dp1_drain_gate = abs(v(xdut.xesd.ap) - v(vdd))
+meas tran dn1_drain_gate_v max dn1_drain_gate
+meas tran dp1_drain_gate_v max dp1_drain_gate
+
+* Each ESD diode carries its tank inductor's current and its CT's, taken at CT's typical 0.76 pF.
+* Perimeters are the schematic's pd times the instance count: DN1 4 x 36 um, DP1 4 x 60 um.
+let dp1 = abs(l.xdut.xesd.xlt1.lser#branch + 0.76p * deriv(v(rfin) - v(xdut.xesd.ap)))
+let dn1 = abs(l.xdut.xesd.xlt2.lser#branch + 0.76p * deriv(v(rfin) - v(xdut.xesd.kn)))
+meas tran dp1_peak_a max dp1
+meas tran dn1_peak_a max dn1
+let dp1_ma_per_um = dp1_peak_a * 1000 / 240
+let dn1_ma_per_um = dn1_peak_a * 1000 / 144
+print dp1_ma_per_um dn1_ma_per_um
+.endc

@@ -75,6 +75,7 @@ Run the tests:
 | `make crossings` | the whole circuit's benches at three crossings of the ranges, writes doc/crossings.rst | no |
 | `make two-tone` | the transistor two-tone at tt beside the model's IIP3, writes doc/two-tone.rst | no |
 | `make conv-reference` | the rf bench with esd_conv in place of esd_lcd, writes doc/conv-reference.rst | no |
+| `make touchstone` | 50 ohm Touchstone files of each ESD network alone and of the whole IP on both tops at every corner, writes build/touchstone/, which is not committed | no |
 | `make plots` | the datasheet's plots in doc/plots/ | no |
 | `make picture` | doc/layout.png | no |
 
