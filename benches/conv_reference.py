@@ -5,17 +5,22 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, paragraph, simulate, table
+from recorded import commit_name, paragraph, sim_command, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 PARENT = Path("design/lerret_tank.spice")
-DECK = Path("benches/rf.sp")
+DECK = Path("benches/tank/rf.sp")
 SCRATCH = Path("build/conv_reference")
 DOC = Path("doc/conv-reference.rst")
 TOP = "lerret_tank"
 VARIANT = "lerret_tank_conv"
 CORNERS = ("tt", "ff_hot", "ss_hot")
-BENCHES = (("rf", "LCD (esd_lcd)"), ("rf_conv", "conventional (esd_conv)"))
+# bench, top, network
+BENCHES = (
+    ("rf", "tank", "LCD (esd_lcd)"),
+    ("rf", "wide", "distributed (esd_dist)"),
+    ("rf_conv", "tank", "conventional (esd_conv)"),
+)
 WORKERS = 2
 TIMEOUT = 1800  # seconds for one bench at one corner
 
@@ -73,12 +78,39 @@ def variant_parent():
     return text
 
 
+# VARIANT DECK
+# The wrapper's include of the top is pointed at the variant, and its other includes (the bench body) are rebased.
+
 def variant_deck():
-    text = DECK.read_text()
-    title, body = text.split("\n", 1)
-    body = replace_once(rf"^\.include\s+\S*/{TOP}\.spice[ \t]*$", f".include {VARIANT}.spice", body, str(DECK))
-    body = replace_once(rf"^(Xdut\s.*\s){TOP}[ \t]*$", rf"\g<1>{VARIANT}", body, str(DECK))
+    title, body = DECK.read_text().split("\n", 1)
+    lines = []
+    swapped = 0
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = DECK.parent / words[1].strip("'\"")
+            if target.name == f"{TOP}.spice":
+                line = f".include {VARIANT}.spice"
+                swapped += 1
+            else:
+                line = f".include {os.path.relpath(target, SCRATCH)}"
+        lines.append(line)
+    if swapped != 1:
+        raise VariantError(f"{DECK}: {swapped} includes of {TOP}.spice, one expected")
+    body = replace_once(rf"^(Xdut\s.*\s){TOP}[ \t]*$", rf"\g<1>{VARIANT}", "\n".join(lines) + "\n", str(DECK))
     return f"{title}, conventional ESD reference\n{body}"
+
+
+def variant_config(deck):
+    # The copy gets a name of its own, so that its runs do not share build/signoff/lerret-TOP.sim.rf with the
+    # configuration's own runs.
+    text = CONFIG.read_text()
+    if "name" in tomllib.loads(text):
+        head, table_start, tables = text.partition("\n[")
+        head = replace_once(r'^name = "([^"]*)"[ \t]*$', r'name = "\1-conv"', head, str(CONFIG))
+        text = head + table_start + tables
+    return (text.rstrip() + "\n\n[[bench]]\nname = \"rf_conv\"\n"
+            f"deck = \"{deck}\"\npost = \"python3 benches/rf_post.py\"\n")
 
 
 def write_variant():
@@ -87,8 +119,7 @@ def write_variant():
     deck = SCRATCH / "rf_conv.sp"
     deck.write_text(variant_deck())
     config = SCRATCH / "lerret_conv.toml"
-    config.write_text(CONFIG.read_text().rstrip() + "\n\n[[bench]]\nname = \"rf_conv\"\n"
-                      f"deck = \"{deck}\"\npost = \"python3 benches/rf_post.py\"\n")
+    config.write_text(variant_config(deck))
     return config
 
 
@@ -98,15 +129,15 @@ def source_of(netlists):
     if netlists in ("Configured netlists", "Extracted netlists"):
         own = [f"{cell['name']} from {cell['extracted']}" for cell in tomllib.loads(CONFIG.read_text()).get("cell", [])
                if cell.get("extracted")]
-        return "the extracted layout of every leaf cell" + (", with " + ", ".join(own) if own else "")
+        return "the extracted layout of each top's leaf cells" + (", with " + ", ".join(own) if own else "")
     return f"netlists that signoff named as follows: {netlists}"
 
 
 def document(results, commit, config):
     rows = []
     for corner in CORNERS:
-        for bench, label in BENCHES:
-            outcome = results[bench, corner]
+        for bench, top, label in BENCHES:
+            outcome = results[bench, top, corner]
             if "failed" in outcome:
                 rows.append([corner, label] + ["failed"] * len(COLUMNS))
             else:
@@ -116,55 +147,62 @@ def document(results, commit, config):
 
     lines = HEADER.splitlines()
     lines += paragraph(
-        "The LCD network is compared here with the conventional double-diode reference, each on the pad of the "
-        "whole IP. The reference (design/esd_conv.spice) places the same diodes straight on the pad, with no "
-        "tanks. Everything else is unchanged, Lg and the pad capacitance included.")
+        "The LCD network and the distributed line are compared here with the conventional double-diode "
+        "reference, each on the pad of the whole IP. The LCD network is the tank top (design/lerret_tank.spice), "
+        "and the distributed line is the wide top (design/lerret_wide.spice), whose esd_dist stands between the "
+        "pad and the LNA's input. The reference (design/esd_conv.spice) places the same diodes as esd_lcd "
+        "straight on the pad, with no tanks. Everything else is unchanged, Lg and the pad capacitance included.")
     lines += ["Results", "-------", ""]
     lines += paragraph(
         f"The figures come from ``make conv-reference`` on commit {commit}, simulated on {netlists}. "
         "NF, gain and S11 are the rf bench's worst of 2.40 to 2.48 GHz, and the ESD noise is the network's "
         "share of the output noise at 2.45 GHz.")
     lines += table(["corner", "network"] + [heading for _, heading, _ in COLUMNS], rows)
-    for (bench, corner), outcome in results.items():
+    for (bench, top, corner), outcome in results.items():
         if "failed" in outcome:
-            lines += paragraph(f"The {bench} bench failed at {corner}: {outcome['failed']}")
+            lines += paragraph(f"The {bench} bench of the {top} top failed at {corner}: {outcome['failed']}")
     lines += paragraph(
         "The kit's junction model has no series or substrate resistance, so the diodes add almost no noise of "
         "their own. What the conventional reference costs in noise figure comes from its junction capacitance "
-        "straight on the pad, which moves the input match.")
+        "straight on the pad, which moves the input match. The line's 0.62 nH inductors (ind_q10, Q of 10 at "
+        "2.45 GHz) are in series with the signal, and their loss counts in its ESD noise share.")
 
     lines += ["How it was run", "--------------", ""]
     lines += paragraph(
         f"The script writes {SCRATCH}/{VARIANT}.spice from {PARENT}, with the subcircuit renamed {VARIANT} and "
         f"the Xesd instance of esd_lcd replaced by esd_conv. Its copy of {DECK} ({SCRATCH}/rf_conv.sp) includes "
-        f"that file and instantiates {VARIANT}, and benches/rf_post.py measures it unchanged. The LCD rows are "
-        f"the rf bench itself. A copy of {CONFIG} with the extra bench rf_conv ({config}) ran both benches "
-        "at each corner:")
-    lines += [f"    signoff sim {config} {bench} --corner CORNER --samples 0" for bench, _ in BENCHES]
+        f"that file and the same bench body, instantiates {VARIANT}, and benches/rf_post.py measures it "
+        "unchanged. The LCD and distributed rows are the rf bench itself on each top. A copy of "
+        f"{CONFIG} with the extra bench rf_conv and the name suffix -conv ({config}) ran the three at each "
+        "corner:")
+    lines += [f"    {' '.join(sim_command(config, bench, 'CORNER', top))}" for bench, top, _ in BENCHES]
     return "\n".join(lines).rstrip() + "\n"
 
 
 def main():
     try:
         config = write_variant()
-    except (OSError, VariantError) as error:
+    except (OSError, VariantError, tomllib.TOMLDecodeError) as error:
         DOC.write_text(HEADER + "\n".join(paragraph(f"No run was made, because the variant could not be written: {error}")))
         sys.exit(f"conv_reference: {error}")
 
     commit = commit_name()
 
-    # A bench's run folder serves one corner at a time, so each bench runs its corners in turn.
-    def corners_of(bench):
+    # A bench's run folder on one top serves one corner at a time, so each runs its corners in turn.
+    def corners_of(job):
+        bench, top = job
         needed = [figure for figure, *_ in COLUMNS]
-        return [((bench, corner), simulate(config, bench, corner, TIMEOUT, needed)) for corner in CORNERS]
+        return [((bench, top, corner), simulate(config, bench, corner, TIMEOUT, needed, variant=top))
+                for corner in CORNERS]
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(case for cases in pool.map(corners_of, [bench for bench, _ in BENCHES]) for case in cases)
+        jobs = [(bench, top) for bench, top, _ in BENCHES]
+        results = dict(case for cases in pool.map(corners_of, jobs) for case in cases)
     outcomes = list(results.values())
-    for (bench, corner), outcome in results.items():
+    for (bench, top, corner), outcome in results.items():
         shown = outcome.get("failed") or ", ".join(
             f"{figure}={outcome['figures'][figure]:.4g}" for figure, *_ in COLUMNS)
-        print(f"{bench} {corner}: {shown} ({outcome['seconds']:.0f} s)", flush=True)
+        print(f"{bench} {top} {corner}: {shown} ({outcome['seconds']:.0f} s)", flush=True)
 
     DOC.write_text(document(results, commit, config))
     print(f"wrote {DOC}")

@@ -1,3 +1,4 @@
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -6,6 +7,7 @@ from pathlib import Path
 from recorded import commit_name, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
+TOPS = ("tank", "wide")  # the whole circuit runs once for each, as -D variant=TOP
 SCRATCH = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
 WORKERS = 2
@@ -21,7 +23,8 @@ CROSSINGS = [
 # CELL BENCHES
 # Each drawn cell's own configuration runs at the crossings too.
 CELL_CONFIGS = [Path(f"signoff/{cell}.toml") for cell in
-                ("esd_diodes", "esd_tanks", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl", "gate_diodes")]
+                ("esd_diodes", "esd_tanks", "esd_section", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl",
+                 "gate_diodes")]
 
 
 def scratch_copy(config):
@@ -33,29 +36,42 @@ def scratch_copy(config):
             continue
         text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
                  f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n')
+    # A named configuration gets a name of its own, so that its runs stay out of the configuration's run folders.
+    if "name" in tomllib.loads(text):
+        head, table_start, tables = text.partition("\n[")
+        head, count = re.subn(r'^name = "([^"]*)"[ \t]*$', r'name = "\1-crossings"', head, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{config}: no name line before the first table")
+        text = head + table_start + tables
     copy = SCRATCH / f"{config.stem}_crossings.toml"
     copy.write_text(text)
     return copy
 
 
-def benches_of_rows(config):
-    """Benches that a row of the configuration or of its included files reads."""
+def settings_of(config, variables):
+    """The configuration and every file it includes, with [vars] entries expanded in the include paths."""
     settings = tomllib.loads(config.read_text())
-    read = {row["figure"].split(".")[0] for row in settings.get("spec", [])}
+    found = [settings]
     included = settings.get("include", [])
     for path in [included] if isinstance(included, str) else included:
-        read |= benches_of_rows(Path(path))
-    return read
+        expanded = re.sub(r"\$(\w+)", lambda match: variables.get(match.group(1), match.group(0)), path)
+        found += settings_of(Path(expanded), variables)
+    return found
 
 
-def run_config(config):
+def run_config(config, variant=None):
     copy = scratch_copy(config)
+    variables = tomllib.loads(config.read_text()).get("vars", {})
+    if variant:
+        variables = variables | {"variant": variant}
+    files = settings_of(config, variables)
+
     # benches that no row reads (records and plots) are left out
-    read = benches_of_rows(config)
-    benches = [bench["name"] for bench in tomllib.loads(config.read_text()).get("bench", []) if bench["name"] in read]
+    read = {row["figure"].split(".")[0] for settings in files for row in settings.get("spec", [])}
+    benches = [bench["name"] for settings in files for bench in settings.get("bench", []) if bench["name"] in read]
 
     def one_bench(bench):
-        return bench, {name: simulate(copy, bench, name, TIMEOUT) for name, *_ in CROSSINGS}
+        return bench, {name: simulate(copy, bench, name, TIMEOUT, variant=variant) for name, *_ in CROSSINGS}
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return copy, dict(pool.map(one_bench, benches))
@@ -106,11 +122,13 @@ def document(results, commit):
     lines += [
         f"The tables come from ``make crossings`` on commit {commit}. For each bench and crossing it ran",
         "``signoff sim build/crossings/NAME_crossings.toml BENCH --corner CROSSING --samples 0`` on a copy of",
-        "the configuration with the three crossings added as corners.",
+        "the configuration with the three crossings added as corners. The whole circuit ran once on each of",
+        f"its tops ({', '.join(TOPS)}), with ``-D variant=TOP`` added, and its copy is named",
+        "lerret-TOP-crossings, so that its runs keep out of the configuration's own run folders.",
         "",
     ]
-    for copy, benches in results:
-        title = f"Benches of {copy.stem.removesuffix('_crossings')}"
+    for copy, variant, benches in results:
+        title = f"Benches of {copy.stem.removesuffix('_crossings')}" + (f" on the {variant} top" if variant else "")
         lines += [title, "~" * len(title), ""]
         if not benches:
             lines += ["This configuration has no bench yet.", ""]
@@ -141,18 +159,20 @@ def main():
     commit = commit_name()
 
     results = []
-    for config in [CONFIG] + [config for config in CELL_CONFIGS if config.exists()]:
-        copy, benches = run_config(config)
-        results.append((copy, benches))
+    runs = [(CONFIG, top) for top in TOPS] + [(config, None) for config in CELL_CONFIGS if config.exists()]
+    for config, variant in runs:
+        copy, benches = run_config(config, variant)
+        results.append((copy, variant, benches))
         for bench, outcomes in benches.items():
             for name, outcome in outcomes.items():
                 shown = outcome.get("failed") or ", ".join(f"{k}={v:.5g}" for k, v in outcome["figures"].items())
-                print(f"{copy.stem} {bench} {name}: {shown}", flush=True)
+                label = f"{copy.stem} {variant}" if variant else copy.stem
+                print(f"{label} {bench} {name}: {shown}", flush=True)
 
     DOC.write_text(document(results, commit))
     print(f"wrote {DOC}")
     # a failed bench is written into the document, and the make target still fails
-    failed = any("failed" in outcome for _, benches in results for outcomes in benches.values()
+    failed = any("failed" in outcome for _, _, benches in results for outcomes in benches.values()
                  for outcome in outcomes.values())
     return 1 if failed else 0
 
