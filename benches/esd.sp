@@ -1,4 +1,4 @@
-lerret-tank ESD networks between 50 ohm ports, and the diode junctions at bias
+lerret ESD networks of both tops and the conventional reference between 50 ohm ports, and the diode junctions at bias
 .include ../design/esd_lcd.spice
 .include ../design/esd_dist.spice
 .include ../design/esd_conv.spice
@@ -126,5 +126,14 @@ wrdata dist_noise.txt inoise_spectrum
 noise v(conv_pad) vport1_conv lin 9 2.40g 2.48g
 setplot previous
 wrdata conv_noise.txt inoise_spectrum
+noise v(lcd_pad) vport1_lcd dec 40 0.1g 10g
+setplot previous
+wrdata lcd_wide_noise.txt inoise_spectrum
+noise v(dist_rfi) vport1_dist dec 40 0.1g 10g
+setplot previous
+wrdata dist_wide_noise.txt inoise_spectrum
+noise v(conv_pad) vport1_conv dec 40 0.1g 10g
+setplot previous
+wrdata conv_wide_noise.txt inoise_spectrum
 .endc
 .end

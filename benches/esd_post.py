@@ -21,6 +21,7 @@ def added_susceptance_ms(v_pad):
 def network(run, name):
     band = rfmeas.read_wrdata(run / f"{name}_band.txt")
     noise = rfmeas.read_wrdata(run / f"{name}_noise.txt")
+    wide_noise = rfmeas.read_wrdata(run / f"{name}_wide_noise.txt")
     fed1 = rfmeas.read_wrdata(run / f"{name}_fed1.txt")
     fed2 = rfmeas.read_wrdata(run / f"{name}_fed2.txt")
     if fed1.scale.shape != fed2.scale.shape or not np.allclose(fed1.scale, fed2.scale, rtol=1e-9):
@@ -38,6 +39,7 @@ def network(run, name):
     s = rfmeas.two_port(fed1.scale, fed1["v(p1)"], fed1["v(p2)"], fed2["v(p1)"], fed2["v(p2)"], emf=EMF).s
     wide_loss, wide_loss_freq = rfmeas.worst(-rfmeas.db20(s[:, 1, 0]), fed1.scale, "max")
     wide_s11, wide_s11_freq = rfmeas.worst(rfmeas.db20(s[:, 0, 0]), fed1.scale, "max")
+    wide_nf = rfmeas.noise_figure_db(wide_noise["inoise_spectrum"])
 
     return {
         "il_db": loss_worst,
@@ -48,6 +50,7 @@ def network(run, name):
         "wide_il_ghz": wide_loss_freq / 1e9,
         "wide_s11_db": wide_s11,
         "wide_s11_ghz": wide_s11_freq / 1e9,
+        "wide_nf_db": rfmeas.worst(wide_nf, wide_noise.scale, "max")[0],
         "wide_pad_b_ms": rfmeas.worst(added_susceptance_ms(fed1["v(p1)"]), fed1.scale, "max")[0],
     }
 
