@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["esd_diodes", "esd_tanks", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl", "gate_diodes"]
+CELLS = ["esd_diodes", "esd_tanks", "esd_section", "rail_clamp", "lna_core", "bias_mirror", "enable_ctl", "gate_diodes"]
 COLUMNS = 3
 PANEL_WIDTH = 400
 PANEL_HEIGHT = 300
