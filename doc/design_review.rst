@@ -108,12 +108,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A distributed line of four identical full sections gives S11 of -8.7 dB at 10 GHz against the variant's -10 dB, and three sections with half ends give about 400 fF of junction at ff_cold against 600 fF.
      - medium
      - Pad, C/2, L, C, L, C, L, C, L, C/2, with esd_section drawn at C/2 and repeated at the inner nodes.
-     - Not built yet. The variant is listed in signoff/pending (esd_section, lerret_wide).
+     - line_loss and line_s11 rows of signoff/lerret/wide.toml and the diode_cap row on the wide top, at every corner: S11 of the line alone at most -21.1 dB (ff_cold) and its loss at most 0.42 dB (ss_hot) from 0.1 to 10 GHz, and 791 fF of junction at ff_cold, in the CI run on commit fa63c82 (extracted). The section_cap row of signoff/esd_section.toml holds each section to 75 fF.
    * - R20
      - Five 2 kV modes at five corners, at about 200 s a run, add about 27 minutes to CI.
      - medium
      - PS and ND, the paper's critical modes (Section 4.4), run at every corner in CI, and NS, PD and the rail mode at tt. The full matrix is ``make hbm``, recorded outside CI.
-     - CI's printed bench times; doc/hbm.rst.
+     - CI's printed bench times; doc/hbm.rst. The wide top runs PS and ND at tt alone in CI, and ``make hbm`` runs them at every corner. The CI run on commit fa63c82, both tops and every cell, took about 19 minutes, part of it beside a ``make crossings`` run.
    * - R21
      - A smaller LT (2 or 3 nH with CT of 1.6 to 2.4 pF) fails the tank_cap row of esd_tanks at every corner, and with 2 nH the stretch noise figure at tt moves from 2.85 dB to about 3.08 dB. By R18 it would not bring the pad under 4.5 V anyway.
      - medium

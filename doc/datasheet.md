@@ -1,8 +1,8 @@
 # lerret-tank datasheet
 
-lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down.
+lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that all seven leaf cells are simulated from their extracted layouts, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit e9b04e6, which runs `signoff run signoff/lerret.toml` at the five corners and 16 mismatch samples and ends SIGNOFF PASS.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit fa63c82, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -43,7 +43,7 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | peak pad voltage under the 8 V zap | at most 4.5 V | 3.06 V | 3.14 V, ss_cold | 1.36 V | extracted, zap bench |
 | supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.47 mW, mismatch sample 14 | 1.53 mW | extracted, power bench |
 | IIP3 | at least -12 dBm at tt | -3.48 dBm | | 8.52 dB | model, model bench |
-| model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.023 dB | 0.023 dB, ss_hot | 0.48 dB | model against extracted, model bench |
+| model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.024 dB | 0.025 dB, ss_hot | 0.48 dB | model against extracted, model bench |
 | gain over 16 mismatch samples | at least 14 dB | 19.33 to 19.86 dB | 19.33 dB, sample 3 | 5.33 dB | extracted, rf bench |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.46 | 1.42, ss_cold | 0.42 | extracted, stability bench |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.42 dB | 18.66 dB, ff_hot | 4.66 dB | extracted, function bench (transient) |
@@ -78,20 +78,20 @@ These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit 360
 
 ## Linearity and the behavioural model
 
-The Verilog-A model (model/lerret_tank.va, built by `make model`) has the IP's eight pins. Its input is a series R, L and C from RFIN to VSS, its drain current is `enable (idd + isat tanh(gm vc / isat))` with `vc` the voltage on that capacitor, and its output is a parallel R, L and C from OUT to VDD. The model bench fits every parameter at each corner from transistor runs of the extracted IP (AC at 2.40, 2.45 and 2.48 GHz and a tone sweep at 2.45 GHz), then runs the compiled model through AC, compression and two tones. The method and the fit's failures are in doc/notes/behavioural-model.rst.
+The Verilog-A model (model/lerret_tank.va, built by `make model`) has the IP's eight pins. Its input is a shunt capacitance at RFIN followed by a series R, L and C to VSS, its drain current is `enable (idd + isat tanh(gm vc / isat))` with `vc` the voltage on that capacitor, and its output is a parallel R, L and C from OUT to VDD. The model bench fits every parameter at each corner from transistor runs of the extracted IP (AC at 2.40, 2.45 and 2.48 GHz and a tone sweep at 2.45 GHz), then runs the compiled model through AC, compression and two tones. The method and the fit's failures are in doc/notes/behavioural-model.rst.
 
 | figure, tt | model | transistors, extracted |
 |---|---|---|
-| gain at 2.45 GHz | 19.58 dB | 19.55 dB |
-| S11 at 2.45 GHz | -18.6 dB | -18.6 dB |
+| gain at 2.45 GHz | 19.57 dB | 19.55 dB |
+| S11 at 2.45 GHz | -19.2 dB | -19.2 dB |
 | input 1 dB compression | -12.4 dBm | -11.2 dBm |
 | IIP3 (2.44 and 2.45 GHz) | -3.5 dBm | +2.3 dBm at -35 dBm tones, +2.0 at -30, +0.9 at -25 |
 
-The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -2.1 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band.
+The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -2.1 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band. The wide top's model, fitted to its own transistor runs, reads an IIP3 of -3.51 dBm at tt and -5.1 to -2.2 dBm over the corners, with its gain within 0.033 dB of the transistors' at 2.45 GHz.
 
 The transistors hold their gain longer than a tanh and then compress faster, so the fitted law puts its knee about 1 dB early and its intercept about 6 dB under the transistors' two-tone. The model is therefore pessimistic for linearity and accurate for small-signal gain and match.
 
-To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the card reads `rin=48.5 lin=2.49n cin=1.30p gm=95.9m isat=10.2m rout=103.9 lout=12.3n cout=209f idd=6.74m riref=7.49k` (`signoff sim signoff/lerret.toml model --corner tt` on commit 33e74eb). The model holds trim code 01 and ignores the trim pins.
+To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the tank top's card reads `cpad=339f rin=50.5 lin=4.08n cin=1.07p gm=80.6m isat=10.2m rout=103.8 lout=12.3n cout=209f idd=6.74m riref=7.49k` and the wide top's `cpad=1.02p rin=35.0 lin=4.98n cin=1.23p gm=77.1m isat=10.3m rout=103.0 lout=12.0n cout=217f idd=6.74m riref=7.49k` (main run). The shunt capacitance is needed by the wide top, whose line leaves the pad with a flat reactance that no series network fits (doc/notes/model-input-fit.rst). The model holds trim code 01 and ignores the trim pins.
 
 ![Compression of the transistors and the model](plots/model_compression.png)
 
@@ -117,7 +117,7 @@ The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge
 
 Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. They add about 7 fF at the gate and moved NF by under 0.01 dB (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.22 A with VDD under 2 V because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
 
-The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, and every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit a1c06d9, extracted), worst of the five corners:
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, and every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit 3fd752d, extracted), worst of the five corners:
 
 | mode | M1 gate to source | VDD to VSS | VDD to VSS at 300 ns | pad | largest current per um |
 |---|---|---|---|---|---|
@@ -134,28 +134,105 @@ The pad and the ESD diodes' drains are printed, not bound, because of two limits
 
 Each diode's current is read through its tank inductor, with its CT's share added at CT's typical 0.76 pF, and the secondary diodes' through Lg, which also charges M1's gate and Cex. The 2 kV runs use ngspice's default reltol of 1e-3, because the RF benches' 1e-4 held some corners past 20 minutes (doc/notes/hbm-run-time.rst).
 
-### LCD against the conventional double diode
+### Three ESD networks
 
-The conventional reference (design/esd_conv.spice) puts the same diodes straight on the pad, with no tanks. Networks alone, between 50 ohm ports (esd bench, main run):
+The conventional reference (design/esd_conv.spice) puts the same diodes as the LCD network straight on the pad, with no tanks. The esd bench runs all three networks alone between 50 ohm ports. The LCD and conventional networks are shunts on the line, and the distributed line runs from the pad (port 1) to the LNA side (port 2). Band figures are the worst of 2.40 to 2.48 GHz, wideband ones the worst of 0.1 to 10 GHz (main run, extracted).
 
-| figure | LCD, tt | conventional, tt | LCD, worst | conventional, worst |
-|---|---|---|---|---|
-| insertion loss | 0.33 dB | 0.42 dB | 0.44 dB, ff_hot | 0.52 dB, ss_hot |
-| noise figure | 0.33 dB | 0.005 dB | 0.53 dB, ff_hot | 0.007 dB, ss_hot |
-| pad susceptance, greatest in band | 3.1 mS | 12.6 mS | 4.4 mS, ss_hot | 14.1 mS, ss_hot |
+| figure | LCD, tt | distributed, tt | conventional, tt | LCD, worst | distributed, worst | conventional, worst |
+|---|---|---|---|---|---|---|
+| insertion loss in band | 0.33 dB | 0.33 dB | 0.42 dB | 0.44 dB, ff_hot | 0.34 dB, ss_hot | 0.52 dB, ss_hot |
+| noise figure in band | 0.33 dB | 0.34 dB | 0.005 dB | 0.53 dB, ff_hot | 0.41 dB, ss_hot | 0.007 dB, ss_hot |
+| pad susceptance in band | 3.1 mS | 0.57 mS | 12.6 mS | 4.4 mS, ss_hot | 1.7 mS, ss_hot | 14.2 mS, ss_hot |
+| insertion loss, 0.1 to 10 GHz | 3.98 dB | 0.40 dB | 4.21 dB | 4.23 dB, ff_hot | 0.42 dB, ss_hot | 4.85 dB, ss_hot |
+| S11, 0.1 to 10 GHz | -3.9 dB | -27.9 dB | -2.1 dB | -3.4 dB, ss_hot | -21.1 dB, ff_cold | -1.8 dB, ss_hot |
+| noise figure, 0.1 to 10 GHz | 3.43 dB | 0.41 dB | 0.07 dB | 4.05 dB, ss_hot | 0.51 dB, ss_hot | 0.11 dB, ss_hot |
+| pad susceptance, 0.1 to 10 GHz | 33.4 mS | 1.2 mS | 50.9 mS | 37.2 mS, ss_hot | 2.0 mS, ff_cold | 57.0 mS, ss_hot |
+| drain junctions at the pad's DC bias | 770 fF | 893 fF | 770 fF | 681 fF, ff_cold | 791 fF, ff_cold | 681 fF, ff_cold |
 
-In the whole IP, with esd_conv in place of esd_lcd (`make conv-reference`, doc/conv-reference.rst, extracted):
+The LCD tanks resonate near 2.3 GHz, so away from the band the LCD network is no better than the bare diodes. Its worst loss and noise figure lie near 1.9 GHz, where the tanks and diodes resonate in series, and its worst match at 10 GHz. The distributed line stays matched over the whole span.
+
+![The three ESD networks alone from 0.1 to 10 GHz](plots/esd_networks.png)
+
+In the whole IP (`make conv-reference` on commit 3fd752d, doc/conv-reference.rst, extracted), the LCD and distributed rows are each top's rf bench, and the conventional row is the tank top with esd_conv in place of esd_lcd:
 
 | corner | network | NF | gain | S11 |
 |---|---|---|---|---|
-| tt | LCD | 2.85 dB | 19.49 dB | -17.2 dB |
-| tt | conventional | 3.07 dB | 19.26 dB | -8.5 dB |
-| ff_hot | LCD | 3.43 dB | 18.72 dB | -17.0 dB |
-| ff_hot | conventional | 3.62 dB | 18.47 dB | -7.7 dB |
-| ss_hot | LCD | 3.28 dB | 19.13 dB | -19.1 dB |
-| ss_hot | conventional | 3.55 dB | 18.96 dB | -9.6 dB |
+| tt | LCD | 2.85 dB | 19.48 dB | -17.6 dB |
+| tt | distributed | 2.77 dB | 19.45 dB | -23.1 dB |
+| tt | conventional | 3.06 dB | 19.27 dB | -8.7 dB |
+| ff_hot | LCD | 3.43 dB | 18.72 dB | -17.4 dB |
+| ff_hot | distributed | 3.19 dB | 18.77 dB | -19.7 dB |
+| ff_hot | conventional | 3.61 dB | 18.49 dB | -7.8 dB |
+| ss_hot | LCD | 3.28 dB | 19.12 dB | -19.5 dB |
+| ss_hot | distributed | 3.32 dB | 19.00 dB | -20.9 dB |
+| ss_hot | conventional | 3.54 dB | 18.97 dB | -9.8 dB |
 
-The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at ff_hot, and the noise figure is 0.2 to 0.3 dB higher.
+The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at ff_hot, and the noise figure is 0.2 to 0.3 dB higher. The distributed line costs about as much noise as the LCD network, from its four 0.95 ohm inductors in series with the signal, and keeps the match at every corner.
+
+## Wide top
+
+lerret_wide (design/lerret_wide.spice) has the same pins, LNA, bias, enable, rail clamp and secondary diodes as lerret_tank. Its ESD network, esd_dist, is an artificial 50 ohm line from the pad to CB, after the distributed ESD protection diodes of the review of low-capacitance RF ESD protection (Section II):
+
+    pad, C/2, L, C, L, C, L, C, L, C/2, LNA
+
+Each C/2 is one esd_section, a gate-tied sg13_lv NMOS to VSS (DS1) and PMOS to VDD (DS2), and each inner node holds two of them as separate instances, eight in all. L is the lumped inductor with a Q of 10 (0.62 nH, 0.95 ohm). With the sections' overlap and wiring, C is about 250 fF, so the line's impedance is 50 ohm and its Bragg cutoff near 25 GHz. Lg, Ls and Ld are those of the tank top, because the matched line hands the LNA the same 50 ohm source.
+
+| device | size | junction at the pad's DC bias |
+|---|---|---|
+| DS1, sg13_lv_nmos | 10 um, 2 fingers, l 0.36 um, drain 5 x 11 um | 58 fF at tt |
+| DS2, sg13_lv_pmos | 10 um, 2 fingers, l 0.36 um, drain 5 x 16 um | 53 fF at tt |
+
+The junction figures come from signoff/esd_section.toml (extracted, main run). The cell's own row holds both junctions together to 75 fF, an eighth of 600 fF, and reads 98.9 fF at ff_cold. The gates are 0.36 um long, the layout rules' recommended length for I/O and ESD devices (SG13G2 Layout Rules, ESD Protection Devices).
+
+### Performance
+
+| row of the specification | limit | typical (tt) | worst, at corner | margin |
+|---|---|---|---|---|
+| voltage gain | at least 14 dB | 19.45 dB | 18.77 dB, ff_hot | 4.77 dB |
+| noise figure at the pad, ESD included | at most 4.0 dB | 2.77 dB | 3.32 dB, ss_hot | 0.68 dB |
+| noise figure, stretch | at most 3.0 dB at tt | 2.77 dB | | 0.23 dB |
+| S11 | at most -8 dB | -23.1 dB | -18.8 dB, ff_cold | 10.8 dB |
+| insertion loss of the distributed line in band | at most 1.0 dB | 0.33 dB | 0.34 dB, ss_hot | 0.66 dB |
+| drain junctions of the eight sections | at least 600 fF | 893 fF | 791 fF, ff_cold | 191 fF |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 1.88 V | 1.94 V, ss_cold | 2.56 V |
+| supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.55 mW, mismatch sample 6 | 1.45 mW |
+| IIP3 | at least -12 dBm at tt | -3.51 dBm | | 8.49 dB |
+| model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.029 dB | 0.033 dB, ff_hot | 0.47 dB |
+| gain over 16 mismatch samples | at least 14 dB | 19.13 to 19.72 dB | 19.13 dB, sample 1 | 5.13 dB |
+| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.58 | 1.54, ss_cold | 0.54 |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.32 dB | 18.65 dB, ff_hot | 4.65 dB |
+| line loss alone, 0.1 to 10 GHz (own row) | at most 1.0 dB | 0.40 dB | 0.42 dB, ss_hot | 0.58 dB |
+| line S11 alone, 0.1 to 10 GHz (own row) | at most -10 dB | -27.9 dB | -21.1 dB, ff_cold | 11.1 dB |
+
+Every figure is from the main run, extracted, except IIP3 and the model's agreement, which come from the model fitted to the wide top's own transistor runs. At tt the output noise is 52.9 % source, 21.4 % M1, 12.6 % Lg, 4.3 % the line, 4.1 % RL and 2.6 % M2 (rf bench). The zap's pad peak is lower than the tank top's, because the first section sits on the pad with no inductor before it.
+
+### 2 kV human-body model
+
+The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit 3fd752d, extracted). The source, rows and limits are the tank top's.
+
+| mode | M1 gate to source | VDD to VSS | pad | worst section, per um | pad's half section | DG1 or DG2 |
+|---|---|---|---|---|---|---|
+| PS, pad positive to VSS | 2.44 V, ss_cold | 1.81 V, ss_hot | 5.19 V, ss_hot | 13.9 mA/um in DS2, ss_cold and ff_cold | 0.44 A, ss_cold and ff_cold | 2.54 mA/um, ss_cold |
+| ND, pad negative to VDD | 1.09 V, ss_cold | 1.81 V, ss_hot | 5.13 V, ss_hot | 15.1 mA/um in DS1, ff_cold | 0.33 A, ss_cold and ff_cold | 1.03 mA/um, ss_cold |
+| row | at most 4.5 V | at most 4.5 V | printed only | at most 23 mA/um | printed only | at most 23 mA/um |
+
+Each node's section current is what its line inductors do not pass on, read per um of the schematic's drain perimeter (DS1 22 um, DS2 32 um). The pad stays near 5 V, where the tank top's reaches 15 to 17 V, because the line's inductors drop under 1 ohm each. The same model limits apply as on the tank top:
+- Above IMAX each section instance adds about 16 ohm, so the eight sections share the discharge almost by count, and the pad's half section carries 0.29 to 0.44 A. On silicon, with no such resistance, the half section on the pad would carry a larger share, and its junction edge would be the first to fail.
+- The reverse-biased device of each section (DS1 in PS, DS2 in ND) sees the pad's 3.7 to 5.2 V between drain and gate. The kit rates its thin-oxide MOS at 0.13 um for a BVDSS of 2.0 to 2.7 V (SG13G2 Process Specification, NMOS and PMOS). The sections' 0.36 um channel may raise that somewhat, but the pad's voltage is well over it, so on silicon the device would break down or snap back. The model shows neither. No row here holds the gate oxide (2.45 nm) to a voltage, and signoff/pending lists the device ratings as open.
+
+## Touchstone views
+
+`make touchstone` writes two-port S-parameter files into build/touchstone/ with scikit-rf, from the extracted runs of the esd and stability benches at each of the five corners. They are not committed. Each file is Touchstone 1.0 in Hz, S and real-imaginary form, from 0.1 to 10 GHz in 81 points, and its comments name the network or top, the corner, the reference, the netlists and the commit.
+
+| file | network | port 1 | port 2 | reference |
+|---|---|---|---|---|
+| esd_lcd_CORNER.s2p | esd_lcd alone | pad | pad (a shunt, both ports on one node) | 50 ohm at both ports |
+| esd_conv_CORNER.s2p | esd_conv alone | pad | pad (a shunt, both ports on one node) | 50 ohm at both ports |
+| esd_dist_CORNER.s2p | esd_dist alone | pad | LNA side | 50 ohm at both ports |
+| lerret_tank_CORNER.s2p | the whole tank top | RFIN | OUT | 50 ohm at both ports, without the next stage's 200 fF and 2 kohm |
+| lerret_wide_CORNER.s2p | the whole wide top | RFIN | OUT | 50 ohm at both ports, without the next stage's 200 fF and 2 kohm |
+
+The whole IP's files come from the stability bench, whose port 2 holds the next stage's load. Its admittance is taken out of Y22, so the files describe the IP alone, and the 1 uF coupling capacitor to port 2 is left in as a short (under 2 mohm at 0.1 GHz). The IP is biased at trim code 01 with EN high and the corner's supply.
 
 ## Changes from the 0.25 um CMOS original
 
@@ -183,17 +260,18 @@ With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of
 
 ## Crossings
 
-We ran the whole circuit's benches once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 770101f, extracted, doc/crossings.rst). Every row holds there, the 2 kV rows and the cells' own rows included. The noise figure reaches 3.48 dB at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.022 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.57 V (PS, slow, cold, bcs) and VDD to VSS 1.62 V. That last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
+We ran the whole circuit's benches on both tops, and each cell's own benches, once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit ad90113, extracted, doc/crossings.rst). Every row holds there on both tops, the 2 kV rows, the line's own rows and the cells' own rows included. The noise figure reaches 3.48 dB on the tank top and 3.25 dB on the wide top at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.034 dB of the transistors' gain, with an IIP3 of -4.7 dBm at worst. Under 2 kV, M1's gate to source reaches 2.57 V (tank, PS, slow, cold, bcs) and VDD to VSS 1.62 V. The line's S11 alone is -21.1 dB at worst and each esd_section keeps 98.8 fF of junction. The last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
 
 ## Layout
 
 ![Drawn core](layout.png)
 
-The seven leaf cells are drawn by layout/draw.tcl with the kit's Magic generators. Each has its own configuration (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on the block alone, all met in the main run. The inductors are lumped models and are not drawn.
+The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generators. Each has its own configuration (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on the block alone, all met in the main run. The inductors are lumped models and are not drawn.
 
 | cell | row on the block alone | worst, at corner | limit | area |
 |---|---|---|---|---|
 | esd_diodes | drain junctions of DN1 and DP1 | 681 fF, ff_cold | at least 600 fF | 2961 um2 |
+| esd_section | drain junctions of DS1 and DS2 | 98.9 fF, ff_cold | at least 75 fF | 379 um2 |
 | esd_tanks | CT1 and CT2 at 2.44 GHz | 689 fF, ff_cold | 675 to 869 fF | 1474 um2 |
 | rail_clamp | VDD with 100 mA stepped in | 1.09 V, ss_cold | at most 2.6 V | 5577 um2 |
 | rail_clamp | clamp current in a 1 us ramp | 0.016 mA, ff_hot | at most 0.05 mA | |
@@ -212,6 +290,6 @@ These limits are the project's own, set from the whole circuit's budgets. The ra
 - signoff's extraction splits M1 and M2 into one-finger devices, and the RF model card counts its gate resistance and charge terms once per device. The split reads NF 2.11 dB at tt against 2.85 dB with the fingers merged. Every configuration therefore simulates lna_core from build/extracted/lna_core_merged.spice (`make extracted`), which signoff checks against the schematic. This stays open in signoff/pending as a tool finding.
 - The first trim step is 9.2 %, under the 10 % that the bias design aimed at. No row of the specification binds it.
 - The model's IIP3 is 5.8 dB under the transistors' at tt, as explained above.
-- The distributed-diode wideband variant is later work of the specification and is not built. It stands in signoff/pending (esd_section, lerret_wide).
+- No bench yet prints or binds the stress on each MIM capacitor and thin-oxide device under the 2 kV discharge at the top of the standard's window (1.48 A), on either top. It stands in signoff/pending as device_ratings.
 
 All plots in this datasheet except the layout are made by `make plots` (benches/plots.py), and each names its run in its footer. The layout picture is made by `make picture`.
