@@ -49,7 +49,7 @@ picture: $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON) layout/picture.py doc/layout.png
 
 # the datasheet plots in doc/plots are committed too, so they are remade only when asked for; the script
-# runs signoff sim on the sweep, zap and model benches at tt
+# runs signoff sim on the sweep, zap and model benches of the tank top and the esd bench at tt
 .PHONY: plots
 plots: netlists model layout extracted
 	$(PYTHON) benches/plots.py
@@ -79,7 +79,8 @@ typical: netlists model layout extracted
 	  done; \
 	done
 
-# the whole circuit's benches at three crossings of the ranges, outside CI; writes doc/crossings.rst
+# the whole circuit's benches on both tops and the cells' benches at three crossings of the ranges, outside CI;
+# writes doc/crossings.rst
 .PHONY: crossings
 crossings: netlists layout extracted
 	$(PYTHON) benches/crossings.py
@@ -89,7 +90,8 @@ crossings: netlists layout extracted
 two-tone: netlists model layout extracted
 	$(PYTHON) benches/two_tone_record.py
 
-# the rf bench with esd_conv in place of esd_lcd, outside CI; writes doc/conv-reference.rst
+# the rf bench of the whole IP with the LCD, distributed and conventional networks, outside CI; writes
+# doc/conv-reference.rst
 .PHONY: conv-reference
 conv-reference: netlists layout extracted
 	$(PYTHON) benches/conv_reference.py
@@ -99,7 +101,7 @@ conv-reference: netlists layout extracted
 touchstone: netlists layout extracted
 	$(PYTHON) benches/touchstone.py
 
-# every 2 kV mode at every corner, outside CI; writes doc/hbm.rst
+# every 2 kV bench of both tops at every corner, outside CI; writes doc/hbm.rst
 .PHONY: hbm
 hbm: netlists layout extracted
 	$(PYTHON) benches/hbm_record.py

@@ -25,19 +25,24 @@ The compiled model is then run through the same AC, a compression sweep around i
 Results
 -------
 
-From `signoff run signoff/lerret.toml` in `.ci/run` on a clean clone of commit 0798598 (SIGNOFF PASS), transistors from the extracted layout:
+From `signoff run signoff/lerret.toml -D variant=TOP` for each top on commit 9337e92 (SIGNOFF PASS on both), transistors from the extracted layout. The CI run on commit fa63c82 printed the same iip3 and model_agreement figures.
 
-======== ========== ========== ========== ========== ========== ========== ==========
-corner   gain error band error IIP3       P1dB       P1dB, tr.  gm         isat
-======== ========== ========== ========== ========== ========== ========== ==========
-tt       0.023 dB   0.10 dB    -3.5 dBm   -12.4 dBm  -11.2 dBm  96 mS      10.2 mA
-ss_cold  0.022 dB   0.09 dB    -5.1 dBm   -14.1 dBm  -11.9 dBm  95 mS      8.5 mA
-ss_hot   0.023 dB   0.09 dB    -4.2 dBm   -13.1 dBm  -11.5 dBm  76 mS      8.6 mA
-ff_cold  0.018 dB   0.14 dB    -2.8 dBm   -11.7 dBm  -11.1 dBm  155 mS     11.8 mA
-ff_hot   0.021 dB   0.13 dB    -2.1 dBm   -11.0 dBm  -10.8 dBm  116 mS     11.9 mA
-======== ========== ========== ========== ========== ========== ========== ==========
+======== ===== ========== ========== ========== ========== ========== ========== ========== ==========
+corner   top   gain error band error IIP3       P1dB       P1dB, tr.  cpad       gm         isat
+======== ===== ========== ========== ========== ========== ========== ========== ========== ==========
+tt       tank  0.024 dB   0.10 dB    -3.5 dBm   -12.4 dBm  -11.2 dBm  339 fF     81 mS      10.2 mA
+tt       wide  0.029 dB   0.08 dB    -3.5 dBm   -12.4 dBm  -11.3 dBm  1022 fF    77 mS      10.3 mA
+ss_cold  tank  0.023 dB   0.08 dB    -5.1 dBm   -14.1 dBm  -11.9 dBm  433 fF     73 mS      8.5 mA
+ss_cold  wide  0.025 dB   0.08 dB    -5.1 dBm   -14.0 dBm  -11.9 dBm  1087 fF    84 mS      8.5 mA
+ss_hot   tank  0.025 dB   0.08 dB    -4.2 dBm   -13.1 dBm  -11.5 dBm  450 fF     60 mS      8.6 mA
+ss_hot   wide  0.026 dB   0.08 dB    -4.1 dBm   -13.1 dBm  -11.5 dBm  1181 fF    76 mS      8.6 mA
+ff_cold  tank  0.019 dB   0.14 dB    -2.8 dBm   -11.7 dBm  -11.1 dBm  213 fF     138 mS     11.7 mA
+ff_cold  wide  0.032 dB   0.08 dB    -3.0 dBm   -11.9 dBm  -11.3 dBm  889 fF     78 mS      11.8 mA
+ff_hot   tank  0.022 dB   0.13 dB    -2.1 dBm   -11.0 dBm  -10.8 dBm  201 fF     106 mS     11.9 mA
+ff_hot   wide  0.033 dB   0.08 dB    -2.2 dBm   -11.1 dBm  -11.0 dBm  956 fF     71 mS      12.0 mA
+======== ===== ========== ========== ========== ========== ========== ========== ========== ==========
 
-These runs predate ``cpad`` (doc/notes/model-input-fit.rst has the runs with it). The gain error is at 2.45 GHz (the model_agreement row) and the band error is the largest over 2.40 to 2.48 GHz. The model's S11 at 2.45 GHz is within 0.1 dB of the transistors' at every corner.
+The gain error is at 2.45 GHz (the model_agreement row) and the band error is the largest over 2.40 to 2.48 GHz. The model's S11 at 2.45 GHz is within 0.1 dB of the transistors' at every corner.
 
 The model's intercept is lower than the transistors'. The transistors hold their gain longer and then compress faster than a tanh (0.19 dB down at -16 dBm, 0.75 dB at -12 dBm, 2.06 dB at -8 dBm at tt), so the fitted law puts its knee about 1 dB early and its intercept, 8.9 dB over its own 1 dB point, a few dB under the transistors' two-tone (doc/two-tone.rst). The iip3 row is therefore judged on a conservative figure.
 
