@@ -5,7 +5,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, paragraph, sim_command, simulate, table
+from recorded import CopyError, commit_name, paragraph, renamed_copy, sim_command, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 PARENT = Path("design/lerret_tank.spice")
@@ -104,11 +104,7 @@ def variant_deck():
 def variant_config(deck):
     # The copy gets a name of its own, so that its runs do not share build/signoff/lerret-TOP.sim.rf with the
     # configuration's own runs.
-    text = CONFIG.read_text()
-    if "name" in tomllib.loads(text):
-        head, table_start, tables = text.partition("\n[")
-        head = replace_once(r'^name = "([^"]*)"[ \t]*$', r'name = "\1-conv"', head, str(CONFIG))
-        text = head + table_start + tables
+    text = renamed_copy(CONFIG.read_text(), "-conv", CONFIG)
     return (text.rstrip() + "\n\n[[bench]]\nname = \"rf_conv\"\n"
             f"deck = \"{deck}\"\npost = \"python3 benches/rf_post.py\"\n")
 
@@ -182,7 +178,7 @@ def document(results, commit, config):
 def main():
     try:
         config = write_variant()
-    except (OSError, VariantError, tomllib.TOMLDecodeError) as error:
+    except (OSError, VariantError, CopyError, tomllib.TOMLDecodeError) as error:
         DOC.write_text(HEADER + "\n".join(paragraph(f"No run was made, because the variant could not be written: {error}")))
         sys.exit(f"conv_reference: {error}")
 

@@ -4,7 +4,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, simulate, table
+from recorded import commit_name, renamed_copy, simulate, table
 
 CONFIG = Path("signoff/lerret.toml")
 TOPS = ("tank", "wide")  # the whole circuit runs once for each, as -D variant=TOP
@@ -36,13 +36,7 @@ def scratch_copy(config):
             continue
         text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
                  f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n')
-    # A named configuration gets a name of its own, so that its runs stay out of the configuration's run folders.
-    if "name" in tomllib.loads(text):
-        head, table_start, tables = text.partition("\n[")
-        head, count = re.subn(r'^name = "([^"]*)"[ \t]*$', r'name = "\1-crossings"', head, flags=re.M)
-        if count != 1:
-            raise ValueError(f"{config}: no name line before the first table")
-        text = head + table_start + tables
+    text = renamed_copy(text, "-crossings", config)
     copy = SCRATCH / f"{config.stem}_crossings.toml"
     copy.write_text(text)
     return copy

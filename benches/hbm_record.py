@@ -29,23 +29,21 @@ TITLES = {
 }
 
 # figure, heading, limit of the project's own rows (None: printed only)
+SHARED = [
+    ("gate_source_v", "M1 gate-source (V)", 4.5),
+    ("rail_v", "VDD-VSS (V)", 4.5),
+    ("rail_300ns_v", "VDD-VSS at 300 ns (V)", None),
+    ("pad_peak_v", "pad (V)", None),
+]
 FIGURES = {
-    "tank": [
-        ("gate_source_v", "M1 gate-source (V)", 4.5),
-        ("rail_v", "VDD-VSS (V)", 4.5),
-        ("rail_300ns_v", "VDD-VSS at 300 ns (V)", None),
-        ("pad_peak_v", "pad (V)", None),
+    "tank": SHARED + [
         ("dn1_drain_gate_v", "DN1 drain-gate (V)", None),
         ("dp1_drain_gate_v", "DP1 drain-gate (V)", None),
         ("dn1_ma_per_um", "DN1 (mA/um)", 23),
         ("dp1_ma_per_um", "DP1 (mA/um)", 23),
         ("gate_diode_ma_per_um", "DG1 or DG2 (mA/um)", 23),
     ],
-    "wide": [
-        ("gate_source_v", "M1 gate-source (V)", 4.5),
-        ("rail_v", "VDD-VSS (V)", 4.5),
-        ("rail_300ns_v", "VDD-VSS at 300 ns (V)", None),
-        ("pad_peak_v", "pad (V)", None),
+    "wide": SHARED + [
         ("section_n_ma_per_um", "DS1, worst section (mA/um)", 23),
         ("section_p_ma_per_um", "DS2, worst section (mA/um)", 23),
         ("gate_diode_ma_per_um", "DG1 or DG2 (mA/um)", 23),

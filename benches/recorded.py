@@ -2,6 +2,7 @@ import re
 import subprocess
 import textwrap
 import time
+import tomllib
 from pathlib import Path
 
 
@@ -60,6 +61,22 @@ def post_figures(log):
         return {}
     found = re.findall(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M)
     return {name: float(value) for name, value in found}
+
+
+class CopyError(Exception):
+    pass
+
+
+def renamed_copy(text, suffix, where):
+    """A configuration's text with its name line given a suffix, so that the copy's runs keep out of the
+    configuration's own run folders. A configuration without a name line is returned as it is."""
+    if "name" not in tomllib.loads(text):
+        return text
+    head, table_start, tables = text.partition("\n[")
+    head, count = re.subn(r'^name = "([^"]*)"[ \t]*$', rf'name = "\1{suffix}"', head, flags=re.M)
+    if count != 1:
+        raise CopyError(f"{where}: no name line before the first table")
+    return head + table_start + tables
 
 
 def layout_source(outcome):
