@@ -52,7 +52,7 @@ picture: $(DRAWN:%=build/gds/%.gds)
 # runs signoff sim on the sweep, zap and model benches of the tank top and the esd bench at tt
 .PHONY: plots
 plots: netlists model layout extracted
-	$(PYTHON) benches/plots.py
+	$(PYTHON) records/plots.py
 
 # lna_core's extraction with M1 and M2 merged back into multi-finger devices; the extraction reads a copy
 # of its configuration without the extracted key, which would otherwise hand back the merged netlist
@@ -83,28 +83,28 @@ typical: netlists model layout extracted
 # writes doc/crossings.rst
 .PHONY: crossings
 crossings: netlists layout extracted
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) records/crossings.py
 
 # the whole IP's transistor two-tone beside the model's IIP3 at tt, outside CI; writes doc/two-tone.rst
 .PHONY: two-tone
 two-tone: netlists model layout extracted
-	$(PYTHON) benches/two_tone_record.py
+	$(PYTHON) records/two_tone.py
 
 # the rf bench of the whole IP with the LCD, distributed and conventional networks, outside CI; writes
 # doc/conv-reference.rst
 .PHONY: conv-reference
 conv-reference: netlists layout extracted
-	$(PYTHON) benches/conv_reference.py
+	$(PYTHON) records/conv_reference.py
 
 # Touchstone files of the ESD networks and of both tops at every corner, outside CI; writes build/touchstone/
 .PHONY: touchstone
 touchstone: netlists layout extracted
-	$(PYTHON) benches/touchstone.py
+	$(PYTHON) records/touchstone.py
 
 # every 2 kV bench of both tops at every corner, outside CI; writes doc/hbm.rst
 .PHONY: hbm
 hbm: netlists layout extracted
-	$(PYTHON) benches/hbm_record.py
+	$(PYTHON) records/hbm.py
 
 # every configuration, as CI runs them, and the whole circuit once for each top; a verdict other than PASS or
 # OPEN fails the target

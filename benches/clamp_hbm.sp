@@ -6,7 +6,7 @@ rail_clamp VDD under a 2 kV human-body-model discharge, VSS grounded
 * VDD has no source: the 1 Gohm only gives the node a DC path. With uic every node but the source's
 * charged capacitor starts at 0 V, as in a zap of an unpowered part.
 Rfloat vdd 0 1g
-Xhbm vdd 0 hbm_source volts=2000
+Xhbm vdd 0 hbm_source volts={hbm_volts}
 Xclamp vdd 0 rail_clamp
 
 .control

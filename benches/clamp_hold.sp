@@ -1,4 +1,4 @@
-rail_clamp on-time under a 100 mA step held for 1.5 us, and release after a power-up edge
+rail_clamp on-time under a 100 mA step held for 1.5 us
 .include ../build/netlist/rail_clamp.spice
 
 * UNPOWERED CLAMP
@@ -7,15 +7,9 @@ Rfloat vdd 0 1g
 Istep 0 vdd pulse(0 100m 0 2n 2n 1.5u 10u)
 Xclamp vdd 0 rail_clamp
 
-* POWER-UP EDGE
-* A second clamp, powered by a 10 ns edge to the corner's supply through 0.5 ohm, shows that the hold lets go.
-Vsupply vsup 0 pwl(0 0 10n {vdd})
-Rsupply vsup vdd_edge 0.5
-Xedge vdd_edge 0 rail_clamp
-
 .control
-save v(vdd) i(vsupply)
-tran 1n 5u 0 1n uic
+save v(vdd)
+tran 1n 2u 0 1n uic
 
 * ON-TIME
 * The clamp has let go once VDD rises above 2.6 V after its first 10 ns. The crossing is measured only
@@ -48,21 +42,5 @@ else
   let hold_release_ns = 1500
 end
 print hold_release_ns
-
-* RELEASE AFTER THE EDGE
-* A clamp that is still on at 5 us fails this measure, and the run with it.
-meas tran edge_amps min i(vsupply)
-let edge_peak_ma = -edge_amps * 1000
-print edge_peak_ma
-if edge_peak_ma < 1
-  let edge_on_ns = 0
-else
-  meas tran edge_off_s when i(vsupply)=-1m rise=1 from=20n
-  let edge_on_ns = edge_off_s * 1e9
-end
-print edge_on_ns
-meas tran edge_end_amps find i(vsupply) at=5u
-let edge_end_ua = -edge_end_amps * 1e6
-print edge_end_ua
 .endc
 .end

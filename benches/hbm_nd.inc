@@ -1,6 +1,6 @@
 .include hbm_source.spice
 
-Xhbm rfin 0 hbm_source volts=-2000
+Xhbm rfin 0 hbm_source volts={-hbm_volts}
 Vground vdd 0 0
 Rfloat vss 0 1g
 

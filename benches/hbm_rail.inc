@@ -1,6 +1,6 @@
 .include hbm_source.spice
 
-Xhbm vdd 0 hbm_source volts=2000
+Xhbm vdd 0 hbm_source volts={hbm_volts}
 Vground vss 0 0
 Rfloat rfin 0 1g
 

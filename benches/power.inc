@@ -11,6 +11,12 @@ Vtrim0 trim0_drive 0 {vdd}
 Rtrim0 trim0_drive trim0 1k
 Rtrim1 trim1 0 1k
 
+* CLAMP ALONE
+* A second rail_clamp on its own copy of the supply gives the clamp's share of the disabled current.
+Vclamp clamp_sup 0 {vdd}
+Rclamp clamp_sup clamp_vdd 0.5
+Xclamp_alone clamp_vdd 0 rail_clamp
+
 * RF SOURCE AND LOAD
 Vrf rf_emf 0 dc 0
 Rsource rf_emf rfin 50
@@ -20,7 +26,7 @@ Cblock out load 10p
 Rload load 0 2k
 
 .control
-save v(vdd) v(iref) i(vsupply)
+save v(vdd) v(iref) i(vsupply) i(vclamp)
 tran 1n 2.5u
 
 * ENABLED
@@ -31,7 +37,12 @@ let supply_mw = (vdd_power_w + iref_volts * 100u) * 1000
 print supply_mw
 
 * DISABLED
+* With EN low the IP still sinks the reference's whole current to VSS.
 meas tran off_amps avg i(vsupply) from=2.2u to=2.5u
-let off_ua = -off_amps * 1e6
-print off_ua
+meas tran clamp_off_amps avg i(vclamp) from=2.2u to=2.5u
+meas tran off_iref_volts avg v(iref) from=2.2u to=2.5u
+let off_na = -off_amps * 1e9
+let clamp_off_na = -clamp_off_amps * 1e9
+let off_iref_ua = 100 - off_iref_volts
+print off_na clamp_off_na off_iref_ua
 .endc

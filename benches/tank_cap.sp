@@ -4,7 +4,7 @@ esd_tanks capacitance of CT1 and CT2 at 2.44 GHz
 Vpad pad 0 dc 0 ac 1
 Vap ap 0 0
 Vkn kn 0 0
-Xtanks pad ap kn esd_tanks
+Xtanks pad ap kn 0 esd_tanks
 
 .control
 ac lin 1 2.44g 2.44g

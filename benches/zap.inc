@@ -5,6 +5,7 @@ Rzap zap_emf rfin 50
 * UNPOWERED PART
 * VDD has no source: the 1 Gohm only gives the node a DC path, and it starts discharged.
 Rfloat vdd 0 1g
+Vground vss 0 0
 Ren en 0 1k
 Rtrim0 trim0 0 1k
 Rtrim1 trim1 0 1k

@@ -15,6 +15,8 @@ T {4 x 2 fingers, drain 5 x 30 um each:
 about 375 fF at 1.2 V reverse. The drain
 is longer than DN1's, because the p+ to
 n-well junction has less per um2.} 440 200 0 0 0.2 0.2 {}
+T {L is 0.36 um on both, the least channel length that
+the kit's layout rules recommend for I/O devices.} 120 300 0 0 0.2 0.2 {}
 N 220 70 220 40 {lab=KN}
 N 180 100 140 100 {lab=GN}
 N 220 130 220 160 {lab=VSS}
@@ -28,7 +30,7 @@ N 540 40 580 40 {lab=VDD}
 N 500 100 460 100 {lab=GP}
 N 540 130 540 160 {lab=AP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=DN1
-l=0.13u
+l=0.36u
 w=10u
 ng=2
 m=4
@@ -41,7 +43,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=DP1
-l=0.13u
+l=0.36u
 w=10u
 ng=2
 m=4

@@ -14,7 +14,9 @@ adds capacitance at G.} 120 200 0 0 0.2 0.2 {}
 T {4 x 1 um, as DG1. Each drain strip is
 shared by two gates (0.19 um2 a device),
 so both diodes put about 5 fF on G,
-overlap included, and 7 fF with wiring.} 440 200 0 0 0.2 0.2 {}
+overlap included, and 6.4 fF with wiring.} 440 200 0 0 0.2 0.2 {}
+T {L is 0.36 um on both, the least channel length that
+the kit's layout rules recommend for I/O devices.} 120 300 0 0 0.2 0.2 {}
 N 220 70 220 40 {lab=G}
 N 180 100 140 100 {lab=VSS}
 N 220 130 220 160 {lab=VSS}
@@ -28,7 +30,7 @@ N 540 40 580 40 {lab=VDD}
 N 500 100 460 100 {lab=VDD}
 N 540 130 540 160 {lab=G}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=DG1
-l=0.13u
+l=0.36u
 w=1u
 ng=1
 m=4
@@ -41,7 +43,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=DG2
-l=0.13u
+l=0.36u
 w=1u
 ng=1
 m=4

@@ -12,7 +12,18 @@ C {opin.sym} -500 -180 0 0 {name=p104 lab=OUT}
 C {ipin.sym} -500 -150 0 0 {name=p107 lab=CAS}
 C {iopin.sym} -500 -120 0 0 {name=p105 lab=VDD}
 C {iopin.sym} -500 -90 0 0 {name=p106 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB
+C {sg13g2_pr/cap_cmim.sym} -320 0 0 0 {name=CB1A
+model=cap_cmim
+w=57u
+l=57u
+m=1
+spiceprefix=X
+}
+N -320 -30 -320 -60 {lab=RFI}
+C {lab_pin.sym} -320 -60 0 1 {name=l_CB1A_top sig_type=std_logic lab=RFI}
+N -320 30 -320 60 {lab=CBM}
+C {lab_pin.sym} -320 60 0 1 {name=l_CB1A_bottom sig_type=std_logic lab=CBM}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB1B
 model=cap_cmim
 w=57u
 l=57u
@@ -20,10 +31,46 @@ m=1
 spiceprefix=X
 }
 N -200 -30 -200 -60 {lab=RFI}
-C {lab_pin.sym} -200 -60 0 1 {name=p1 sig_type=std_logic lab=RFI}
-N -200 30 -200 60 {lab=LGA}
-C {lab_pin.sym} -200 60 0 1 {name=p2 sig_type=std_logic lab=LGA}
-T {4.9 pF, 13 ohm in band, tuned out by Lg} -260 75 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -60 0 1 {name=l_CB1B_top sig_type=std_logic lab=RFI}
+N -200 30 -200 60 {lab=CBM}
+C {lab_pin.sym} -200 60 0 1 {name=l_CB1B_bottom sig_type=std_logic lab=CBM}
+C {sg13g2_pr/cap_cmim.sym} -320 160 0 0 {name=CB2A
+model=cap_cmim
+w=57u
+l=57u
+m=1
+spiceprefix=X
+}
+N -320 130 -320 100 {lab=CBM}
+C {lab_pin.sym} -320 100 0 1 {name=l_CB2A_top sig_type=std_logic lab=CBM}
+N -320 190 -320 220 {lab=LGA}
+C {lab_pin.sym} -320 220 0 1 {name=l_CB2A_bottom sig_type=std_logic lab=LGA}
+C {sg13g2_pr/cap_cmim.sym} -200 160 0 0 {name=CB2B
+model=cap_cmim
+w=57u
+l=57u
+m=1
+spiceprefix=X
+}
+N -200 130 -200 100 {lab=CBM}
+C {lab_pin.sym} -200 100 0 1 {name=l_CB2B_top sig_type=std_logic lab=CBM}
+N -200 190 -200 220 {lab=LGA}
+C {lab_pin.sym} -200 220 0 1 {name=l_CB2B_bottom sig_type=std_logic lab=LGA}
+T {4.9 pF in all, 13 ohm in band, tuned out by Lg. Two halves in series, because a 2 kV discharge puts 17 V across one MIM, over its 15 V minimum breakdown, and each half is two devices, because MIM.g allows 5625 um2} -460 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -80 80 0 0 {name=RCB
+w=0.5e-6
+l=10e-6
+model=rhigh
+body=VSS
+b=4
+m=1
+spiceprefix=X
+}
+N -80 50 -80 20 {lab=RFI}
+C {lab_pin.sym} -80 20 0 1 {name=l_rcb_top sig_type=std_logic lab=RFI}
+N -80 110 -80 140 {lab=CBM}
+C {lab_pin.sym} -80 140 0 1 {name=l_rcb_bottom sig_type=std_logic lab=CBM}
+T {150 kohm, DC for CBM, 3 us with CB's halves} -120 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -300 0 0 {name=M2
 l=0.13u
 w=256u

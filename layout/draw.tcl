@@ -68,6 +68,13 @@ proc pin {name layer x y} {
     select clear
 }
 
+# A net name on a metal of the top cell, which the extraction keeps, without a port.
+proc net_label {name layer x y} {
+    box_um [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    select clear
+}
+
 # A substrate tap ring (psd) or an n-well with its tap ring (nsd) around a box.
 proc tap_ring {kind x1 y1 x2 y2} {
     box_um $x1 $y1 $x2 $y2
@@ -118,8 +125,7 @@ proc write_cell {cell} {
 # to the schematic's pd.
 
 set diode_finger 5.0     ;# w/ng of DN1 and DP1
-set diode_length 0.13
-set finger_pitch 0.51    ;# gate to gate across a source strip shared by neighbouring devices
+set diode_length 0.36    ;# the least length recommended for I/O devices
 
 # The strips and the diffusion's end are placed from the gate length, as the generator draws them.
 proc diode_row {device prefix drain_length x0 y0 {length ""} {units 4}} {
@@ -150,14 +156,15 @@ proc diode_row {device prefix drain_length x0 y0 {length ""} {units 4}} {
 }
 
 proc draw_esd_diodes {} {
-    global diode_finger
+    global diode_finger diode_length
     new_cell esd_diodes
     set half [expr {$diode_finger / 2.0}]
+    set edge [expr {$diode_length / 2.0 + 0.34}]    ;# last gate's centre to the diffusion's end
     set gate_y [expr {$half + 0.22}]
 
     # DN1 row
     lassign [diode_row sg13_lv_nmos dn1 18.0 0 0] drains sources last    ;# ad 90p over 5 um
-    set right [expr {$last + 0.405}]
+    set right [expr {$last + $edge}]
     tap_ring psub -1.5 -4.0 [expr {$right + 1.1}] 4.2
     wire m2 1.0 [lindex $drains 0] 0 [lindex $drains end] 0
     foreach x $sources {
@@ -174,7 +181,7 @@ proc draw_esd_diodes {} {
     # DP1 row
     set y0 14.0
     lassign [diode_row sg13_lv_pmos dp1 30.0 0 $y0] drains sources last    ;# ad 150p over 5 um
-    set right [expr {$last + 0.405}]
+    set right [expr {$last + $edge}]
     tap_ring nwell -1.5 [expr {$y0 - 4.0}] [expr {$right + 1.1}] [expr {$y0 + 4.2}]
     wire m2 1.0 [lindex $drains 0] $y0 [lindex $drains end] $y0
     foreach x $sources {
@@ -196,10 +203,12 @@ proc draw_esd_diodes {} {
 # strip is shared by two gates. The gates and sources go to the row's own ring, the drains to G on Metal2.
 
 set gate_diode_finger 1.0    ;# w of DG1 and DG2
+set gate_diode_length 0.36
+set finger_pitch [expr {$gate_diode_length + 0.38}]    ;# gate to gate across a shared strip
 
 proc gate_diode_row {device prefix y0} {
-    global gate_diode_finger finger_pitch
-    set common [list w $gate_diode_finger l 0.13 nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
+    global gate_diode_finger gate_diode_length finger_pitch
+    set common [list w $gate_diode_finger l $gate_diode_length nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
     for {set unit 0} {$unit < 4} {incr unit} {
         # the generator's drain is its left strip
         if {$unit % 2 == 0} {set vias {viasrc 100 viadrn 0}} else {set vias {viasrc 0 viadrn 100}}
@@ -208,7 +217,8 @@ proc gate_diode_row {device prefix y0} {
     set last [expr {3 * $finger_pitch}]
     set gate_y [expr {$y0 + $gate_diode_finger / 2.0 + 0.22}]
     wire m1 0.21 -1.5 $gate_y [expr {$last + 0.1}] $gate_y
-    foreach x [list -0.255 [expr {$finger_pitch * 1.5}] [expr {$last + 0.255}]] {
+    set strip [expr {$finger_pitch / 2.0}]
+    foreach x [list [expr {-$strip}] [expr {$finger_pitch * 1.5}] [expr {$last + $strip}]] {
         wire m1 0.26 $x $y0 $x [expr {$y0 - 2.0}]
     }
     wire m2 0.3 [expr {$finger_pitch / 2.0}] $y0 [expr {$finger_pitch * 2.5}] $y0
@@ -343,28 +353,79 @@ proc draw_esd_section {} {
 }
 
 # ESD_TANKS
-# CT1 and CT2 are drawn alike, side by side, with the pad on their top plates.
+# Each tank capacitor is two halves in series. CT1A and CT2A stand side by side with the pad on their top
+# plates, and CT1B and CT2B stand outside them. Each middle node rises from the inner half's bottom plate
+# through a TopVia1 column to the outer half's top plate. RCT1 and RCT2 lie under the inner halves, above a
+# substrate tap to VSS that holds their bodies.
 
-set tank_cap 22.5
+set tank_cap 31.8
 
 proc draw_esd_tanks {} {
     global tank_cap
     new_cell esd_tanks
     set pitch [expr {$tank_cap + 8.0}]
     set plate [expr {$tank_cap / 2.0 + 0.6}]    ;# bottom plate edge from the centre
-    place cap_cmim ct1 0 0 [list w $tank_cap l $tank_cap]
-    place cap_cmim ct2 $pitch 0 [list w $tank_cap l $tank_cap]
+    set top [expr {$tank_cap / 2.0 - 0.2}]      ;# top plate edge from the centre
+    set outer [expr {2 * $plate + 5.5}]         ;# inner half to outer half
+    place cap_cmim ct1a 0 0 [list w $tank_cap l $tank_cap]
+    place cap_cmim ct2a $pitch 0 [list w $tank_cap l $tank_cap]
+    place cap_cmim ct1b [expr {-$outer}] 0 [list w $tank_cap l $tank_cap]
+    place cap_cmim ct2b [expr {$pitch + $outer}] 0 [list w $tank_cap l $tank_cap]
 
-    # pad on TopMetal1 across both top plates
+    # pad on TopMetal1 across both inner top plates
     wire m6 4.0 0 0 $pitch 0
 
-    # bottom plates brought out on Metal5
-    wire m5 2.0 [expr {-$plate}] 0 [expr {-$plate - 3.0}] 0
-    wire m5 2.0 [expr {$pitch + $plate}] 0 [expr {$pitch + $plate + 3.0}] 0
+    # CTM1 and CTM2
+    foreach {name x side} [list CTM1 0 -1 CTM2 $pitch 1] {
+        set via_x [expr {$x + $side * ($plate + 2.1)}]
+        rect m5 [expr {$x + $side * ($plate - 0.1)}] -4.6 [expr {$x + $side * ($plate + 3.0)}] 4.6
+        place via [string tolower $name]_stack $via_x 0 {metalbot metal5 metaltop metal6 nxcuts 2 nycuts 10}
+        rect m6 [expr {$via_x - $side * 1.05}] -4.41 [expr {$x + $side * ($outer - $top + 0.4)}] 4.41
+        net_label $name m5 [expr {$x + $side * ($plate + 0.4)}] 0
+    }
 
-    pin PAD m6 [expr {$pitch / 2.0}] 0
-    pin AP m5 [expr {-$plate - 2.5}] 0
-    pin KN m5 [expr {$pitch + $plate + 2.5}] 0
+    # outer bottom plates brought out on Metal5
+    set ap_x [expr {-$outer - $plate}]
+    set kn_x [expr {$pitch + $outer + $plate}]
+    wire m5 2.0 $ap_x 0 [expr {$ap_x - 3.0}] 0
+    wire m5 2.0 $kn_x 0 [expr {$kn_x + 3.0}] 0
+
+    # RCT1 and RCT2 under the inner halves
+    # Their fingers are drawn 0.48 um longer than the schematic's l and the poly that the generator leaves
+    # out at the last finger is painted in, both as for rail_clamp's R1.
+    set bleed_length 10.48
+    set bleed_end [expr {$bleed_length / 2.0 + 0.48}]
+    set bleed_y -25.0
+    set middle [expr {$pitch / 2.0}]
+    set spread 7.9    ;# resistor centres from the middle
+    set pad_y [expr {$bleed_y - $bleed_end - 2.3}]
+    foreach {name x} [list rct1 [expr {$middle - $spread}] rct2 [expr {$middle + $spread}]] {
+        place rhigh $name $x $bleed_y [list w 0.5 l $bleed_length nx 5 snake 1 bar 0 guard 0]
+        paint_in_device $name poly 1.71 [expr {$bleed_end - 0.28}] 2.21 $bleed_end
+
+        # upper end to the inner half's bottom plate
+        set end_x [expr {$x + 1.96}]
+        set via_y [expr {-$plate - 1.4}]
+        wire m2 0.3 $end_x [expr {$bleed_y + $bleed_end}] $end_x $via_y
+        place via ${name}_plate $end_x $via_y {metalbot metal2 metaltop metal5}
+        rect m5 [expr {$end_x - 0.6}] [expr {$via_y - 0.5}] [expr {$end_x + 0.6}] [expr {-$plate + 0.1}]
+
+        # lower end to the pad
+        set end_x [expr {$x - 1.96}]
+        wire m2 0.3 $end_x [expr {$bleed_y - $bleed_end}] $end_x $pad_y
+    }
+    wire m2 0.3 [expr {$middle - $spread - 1.96}] $pad_y [expr {$middle + $spread - 1.96}] $pad_y
+    place via pad_stack $middle $pad_y {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
+    wire m6 2.1 $middle 0 $middle $pad_y
+
+    # substrate tap under the resistors
+    set tap_y [expr {$pad_y - 3.0}]
+    tap_strip psc [expr {$middle - 12.0}] [expr {$middle + 12.0}] [expr {$tap_y - 0.3}] [expr {$tap_y + 0.3}]
+
+    pin PAD m6 $middle 0
+    pin AP m5 [expr {$ap_x - 2.5}] 0
+    pin KN m5 [expr {$kn_x + 2.5}] 0
+    pin VSS m1 $middle $tap_y
     write_cell esd_tanks
 }
 
@@ -644,16 +705,60 @@ proc draw_lna_core {} {
     rect m2 [expr {$rpd_x - 0.18}] -6.2 -4.5 -5.8
     place via rpd_vss -4.65 -6.0 {metalbot metal1 metaltop metal2}
 
-    # CB, RFI on its top plate from RPD's upper end, LGA on its bottom plate
-    place cap_cmim cb $cb_x 0 {w 57 l 57}
+    # CB, two halves in series through CBM
+    # CB1A and CB1B take RFI on their top plates and CBM on their bottom plates, which are joined on Metal5.
+    # A Metal5 tab along their left side rises through TopVia1 to the top plates of CB2A and CB2B, whose
+    # bottom plates are LGA.
+    set cb_pitch 59.2
+    set cb2_x [expr {$cb_x - 63.7}]
+    set cb_lower [expr {-$cb_pitch}]
+    set cb_gap [expr {-$cb_pitch / 2.0}]
+    place cap_cmim cb1a $cb_x 0 {w 57 l 57}
+    place cap_cmim cb1b $cb_x $cb_lower {w 57 l 57}
+    place cap_cmim cb2a $cb2_x 0 {w 57 l 57}
+    place cap_cmim cb2b $cb2_x $cb_lower {w 57 l 57}
+
+    # RFI from RPD's upper end to CB1A's top plate, and on to CB1B's
     rect m2 [expr {$rpd_x - 0.18}] 3.355 [expr {$rpd_x + 0.18}] 7.0
     rect m2 [expr {$rpd_x - 0.5}] 7.0 [expr {$rpd_x + 0.5}] 8.0
     place via rfi_stack $rpd_x 7.5 {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
     rect m6 [expr {$cb_x + 27.8}] 6.45 [expr {$rpd_x + 1.05}] 8.55
-    rect m5 [expr {$cb_x - 1.0}] -30.6 [expr {$cb_x + 1.0}] -28.5
+    rect m6 [expr {$cb_x - 10.0}] [expr {$cb_gap - 1.6}] [expr {$cb_x + 10.0}] [expr {$cb_gap + 1.6}]
+
+    # CBM
+    rect m5 [expr {$cb_x - 29.1}] [expr {$cb_gap - 0.55}] [expr {$cb_x + 29.1}] [expr {$cb_gap + 0.55}]
+    rect m5 [expr {$cb_x - 33.1}] [expr {$cb_lower - 29.1}] [expr {$cb_x - 29.0}] 29.1
+    set cbm_x [expr {$cb_x - 31.4}]
+    foreach {name y} [list cbm_upper 0 cbm_lower $cb_lower] {
+        place via $name $cbm_x $y {metalbot metal5 metaltop metal6 nxcuts 2 nycuts 20}
+        rect m6 [expr {$cb2_x + 28.0}] [expr {$y - 8.61}] [expr {$cbm_x + 1.05}] [expr {$y + 8.61}]
+    }
+    net_label CBM m5 $cb_x $cb_gap
+
+    # LGA, the bottom plates of CB2A and CB2B joined
+    rect m5 [expr {$cb2_x - 29.1}] [expr {$cb_gap - 0.55}] [expr {$cb2_x + 29.1}] [expr {$cb_gap + 0.55}]
+
+    # RCB over CB1A, RFI from its upper end down to CB1A's top plate and CBM from its lower end
+    # Its fingers are drawn 0.48 um longer than the schematic's l and the poly that the generator leaves out
+    # at the last finger is painted in, both as for rail_clamp's R1.
+    set rcb_x -30.0
+    set rcb_y 37.0
+    set rcb_length 10.48
+    set rcb_end [expr {$rcb_length / 2.0 + 0.48}]
+    place rhigh rcb $rcb_x $rcb_y [list w 0.5 l $rcb_length nx 5 snake 1 bar 0 guard 0]
+    paint_in_device rcb poly 1.71 [expr {$rcb_end - 0.28}] 2.21 $rcb_end
+    set end_x [expr {$rcb_x + 1.96}]
+    set stack_y [expr {$rcb_y + $rcb_end + 1.3}]
+    wire m2 0.3 $end_x [expr {$rcb_y + $rcb_end}] $end_x $stack_y
+    place via rcb_rfi $end_x $stack_y {metalbot metal2 metaltop metal6 nxcuts 2 nycuts 2}
+    rect m6 [expr {$end_x - 1.05}] 28.0 [expr {$end_x + 1.05}] $stack_y
+    set end_x [expr {$rcb_x - 1.96}]
+    wire m2 0.3 $end_x [expr {$rcb_y - $rcb_end}] $end_x 30.0
+    place via rcb_cbm $end_x 30.0 {metalbot metal2 metaltop metal5}
+    rect m5 [expr {$end_x - 0.6}] 28.9 [expr {$end_x + 0.6}] 30.5
 
     pin RFI m6 -11.0 7.5
-    pin LGA m5 $cb_x -30.0
+    pin LGA m5 $cb2_x $cb_gap
     pin GATE m2 -5.0 -9.5
     pin SRC m5 0 -9.0
     pin OUT m4 6.0 [expr {$rl_y + 2.3}]

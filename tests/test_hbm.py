@@ -58,6 +58,8 @@ def shorts(tmp_path_factory):
             ("positive", ()),
             ("negative", ("volts=-2000",)),
             ("wide_body", ("c=150p",)),
+            ("top", ("volts={hbm_volts}",)),
+            ("negative_top", ("volts={-hbm_volts}",)),
         ]
     }
 
@@ -209,6 +211,21 @@ def test_negative_source_meets_standard(shorts):
     assert negative.peak == pytest.approx(-positive.peak, rel=1e-3)
     assert negative.rise == pytest.approx(positive.rise, rel=1e-3)
     assert negative.decay == pytest.approx(positive.decay, rel=1e-3)
+
+
+def test_decks_setting_at_top_of_window(shorts):
+    # the 2 kV decks charge the network to hbm_volts, which must give the window's 1.48 A in either polarity
+    for name, sign in [("top", 1), ("negative_top", -1)]:
+        figures = shorts[name]
+        rfmeas.check_hbm(figures, sign * 2000)
+        assert sign * figures.peak == pytest.approx(1.48, abs=0.005)
+        assert figures.rise == pytest.approx(shorts["positive"].rise, rel=1e-3)
+        assert figures.decay == pytest.approx(shorts["positive"].decay, rel=1e-3)
+
+
+def test_standard_setting_near_bottom_of_window(shorts):
+    # the same network at 2000 V sits near 1.22 A, so a row judged there would miss 18% of the current
+    assert shorts["positive"].peak == pytest.approx(1.22, abs=0.005)
 
 
 def test_wide_body_capacitor_fails(shorts):

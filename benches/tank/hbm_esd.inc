@@ -23,3 +23,4 @@ let dp1_ma_per_um = dp1_peak_a * 1000 / 240
 let dn1_ma_per_um = dn1_peak_a * 1000 / 144
 print dp1_ma_per_um dn1_ma_per_um
 .endc
+.include mim.inc

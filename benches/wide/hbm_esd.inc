@@ -47,3 +47,4 @@ let section_p_ma_per_um = vecmax(section_p) * 1000 / 32
 let section_n_ma_per_um = vecmax(section_n) * 1000 / 22
 print section_p_ma_per_um section_n_ma_per_um
 .endc
+.include mim.inc

@@ -46,7 +46,7 @@ In a part that is already powered, the detector fires but M8 has its gate at the
 Rows
 ----
 
-Every figure below is from ``signoff run signoff/rail_clamp.toml``, extracted, which ends SIGNOFF PASS with DRC clean, LVS matched and the planted clamp_rc_swapped fault caught by clamp_v. With R1 and C1 exchanged the detector does not fire on the edge, only M1's gate-drain capacitance turns M1 on, and VDD peaks at 1.9 V (ff_hot) to 4.4 V (ss_cold), over 2.6 V at five of the six corners. The hold bench runs its step for 1.5 us, so 1500 ns is a lower bound. hold_release_ns is the first time that VDD jumps 0.5 V above its value at 100 ns, and edge_on_ns is how long the clamp draws over 1 mA after a 10 ns edge to the corner's supply through 0.5 ohm. Neither has a row.
+Every figure below is from ``signoff run signoff/rail_clamp.toml``, extracted, which ends SIGNOFF PASS with DRC clean, LVS matched and the planted clamp_rc_swapped fault caught by clamp_v. With R1 and C1 exchanged the detector does not fire on the edge, only M1's gate-drain capacitance turns M1 on, and VDD peaks at 1.9 V (ff_hot) to 4.4 V (ss_cold), over 2.6 V at five of the six corners. The hold bench runs its step for 1.5 us, so 1500 ns is a lower bound. hold_release_ns is the first time that VDD jumps 0.5 V above its value at 100 ns, and edge_on_ns is how long the clamp draws over 1 mA after a 10 ns edge to the corner's supply through 0.5 ohm. hold_release_ns has no row. The hbm_peak_v figures here come from the earlier 2 kV source of 1.22 A into a short, and the edge figures from the earlier hold bench, which ran for 5 us.
 
 ===========  ========  ============  ===========  ===========  ==========  ===============  ==========
 corner       clamp_v   ramp_current  hbm_peak_v   hbm_300ns_v  clamp_on    hold_release_ns  edge_on_ns
@@ -59,6 +59,25 @@ ff_hot       0.747 V   0.0155 mA     1.457 V      0.730 V      1148 ns     830  
 ff_cold_wcs  0.880 V   0.0043 mA     1.345 V      0.756 V      >= 1500 ns  >= 1500          2275
 limit        2.6 V     0.05 mA       3.5 V                     500 ns
 ===========  ========  ============  ===========  ===========  ==========  ===============  ==========
+
+Start-up after an edge
+----------------------
+
+The edge bench (benches/clamp_edge.sp) now holds the start-up. It powers four clamps with a 10 ns edge to the corner's supply, through 0.5, 10 and 20 ohm and from a supply limited to 20 mA, and runs for 8 us. Two rows at every corner hold the last time that the supply current exceeds 1 mA to 5 us and the current at 8 us to 0.05 mA, so a clamp that latches, or lets go and fires again, fails. The clamp meets both without a change (`signoff sim signoff/rail_clamp.toml edge --corner CORNER`, extracted):
+
+===========  ==============================================  ==============  ==========
+corner       last over 1 mA, 0.5 / 10 / 20 ohm / 20 mA (us)  worst (us)      at 8 us
+===========  ==============================================  ==============  ==========
+tt           1.460 / 1.312 / 0.212 / 0.223                   1.460           0.10 uA
+ss_cold      2.275 / 0.179 / 0.177 / 0.189                   2.275           0.2 nA
+ss_hot       1.746 / 1.068 / 0.208 / 0.223                   1.746           0.12 uA
+ff_cold      1.148 / 1.115 / 0.194 / 0.201                   1.148           0.03 uA
+ff_hot       0.952 / 0.908 / 0.764 / 0.264                   0.952           5.8 uA
+ff_cold_wcs  2.275 / 2.246 / 2.232 / 0.398                   2.275           0.03 uA
+limit                                                        5               50 uA
+===========  ==============================================  ==============  ==========
+
+The current at 8 us is the same in all four cases at each corner, M1's leakage. The earlier hold design of doc/notes/clamp-hold-refire.rst, run on the same bench as a scratch schematic at ff_hot, reads 8 us and 72.7 mA at 8 us through 10 ohm, so the rows would have caught it.
 
 The old 300 um clamp read clamp_on 441 ns at tt, 355 ns at ff_hot and 737 ns at ff_cold_wcs on the same hold bench (scratch, extracted), because it let go with its 100 ns detector.
 

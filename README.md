@@ -112,7 +112,8 @@ The specification names OpenVAF. The machine's `openvaf` is the OpenVAF-reloaded
 | design/ | leaf cells as xschem schematics and symbols, SPICE parents (ind_q10, esd_lcd, esd_dist, esd_conv, and the tops lerret_tank and lerret_wide) |
 | model/ | the behavioural model in Verilog-A |
 | layout/ | draw.tcl, the Magic script that draws the eight leaf cells, the RF finger merge and the picture script |
-| benches/ | ngspice decks, with each whole-circuit bench as a body (BENCH.inc) and a short deck for each top in tank/ and wide/, the post scripts that turn their output into figures, the model bench and the scripts of the recorded runs, plots and Touchstone views |
+| benches/ | ngspice decks, with each whole-circuit bench as a body (BENCH.inc) and a short deck for each top in tank/ and wide/, the post scripts that turn their output into figures, and the model bench |
+| records/ | scripts of the runs recorded for the datasheet (make plots, crossings, conv-reference, two-tone, hbm, touchstone) and their shared helpers in recorded.py |
 | rfmeas/ | Python measurement code on scikit-rf: S-parameters, gain, noise figure, mu, tone amplitude, two-tone intercept, compression, the model fit, noise shares, settling, the human-body-model discharge waveform, Touchstone files |
 | tests/ | pytest tests of rfmeas, the esd post script and the finger merge, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the whole circuit (lerret.toml, with each top's own part in lerret/) and of each cell, the locked limits and the list of open items |

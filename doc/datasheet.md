@@ -292,4 +292,4 @@ These limits are the project's own, set from the whole circuit's budgets. The ra
 - The model's IIP3 is 5.8 dB under the transistors' at tt, as explained above.
 - No bench yet prints or binds the stress on each MIM capacitor and thin-oxide device under the 2 kV discharge at the top of the standard's window (1.48 A), on either top. It stands in signoff/pending as device_ratings.
 
-All plots in this datasheet except the layout are made by `make plots` (benches/plots.py), and each names its run in its footer. The layout picture is made by `make picture`.
+All plots in this datasheet except the layout are made by `make plots` (records/plots.py), and each names its run in its footer. The layout picture is made by `make picture`.
