@@ -85,6 +85,9 @@ def bench_section(bench, outcomes):
             outcome = outcomes[name]
             if "failed" in outcome:
                 cells.append("failed")
+            elif isinstance(outcome["figures"].get(figure), tuple):
+                low, high = outcome["figures"][figure]
+                cells.append(f"{low:.5g} to {high:.5g}")
             elif figure in outcome["figures"]:
                 cells.append(f"{outcome['figures'][figure]:.5g}")
             else:

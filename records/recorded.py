@@ -38,13 +38,16 @@ def simulate(config, bench, corner, timeout, needed=(), variant=None):
         for item in shown.split(", "):
             figure, _, value = item.partition("=")
             try:
-                outcome["figures"][figure] = float(value)
+                outcome["figures"][figure] = figure_value(value)
             except ValueError:
                 outcome["failed"] = line.group(1)
                 break
         if cut:
             outcome["figures"] |= post_figures(Path(outcome["folder"]) / bench / corner / "post.log")
     missing = [figure for figure in needed if figure not in outcome["figures"]]
+    repeated = [figure for figure in needed if isinstance(outcome["figures"].get(figure), tuple)]
+    if repeated:
+        outcome.setdefault("failed", "printed more than once with different values: " + ", ".join(repeated))
     if result.returncode != 0 or not outcome["figures"] or missing:
         lines = [text for text in output.splitlines() if text.strip()]
         outcome.setdefault("failed", lines[-1] if lines else f"exit {result.returncode} with no output")
@@ -53,6 +56,12 @@ def simulate(config, bench, corner, timeout, needed=(), variant=None):
     for name, verdict in re.findall(rf"^row (\S+), (\w+) .* at {re.escape(corner)}$", output, re.M):
         outcome["rows"][name] = verdict
     return outcome
+
+
+def figure_value(text):
+    """A figure as signoff shows it: one number, or "low..high" for a name printed more than once."""
+    low, dots, high = text.partition("..")
+    return (float(low), float(high)) if dots else float(text)
 
 
 def post_figures(log):
