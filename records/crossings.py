@@ -4,7 +4,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, renamed_copy, simulate, table
+from recorded import commit_name, renamed_copy, simulate, table, value_text
 
 CONFIG = Path("signoff/lerret.toml")
 TOPS = ("tank", "wide")  # the whole circuit runs once for each, as -D variant=TOP
@@ -85,11 +85,8 @@ def bench_section(bench, outcomes):
             outcome = outcomes[name]
             if "failed" in outcome:
                 cells.append("failed")
-            elif isinstance(outcome["figures"].get(figure), tuple):
-                low, high = outcome["figures"][figure]
-                cells.append(f"{low:.5g} to {high:.5g}")
             elif figure in outcome["figures"]:
-                cells.append(f"{outcome['figures'][figure]:.5g}")
+                cells.append(value_text(outcome["figures"][figure]))
             else:
                 cells.append("not printed")
         rows.append([figure] + cells)
@@ -162,7 +159,7 @@ def main():
         results.append((copy, variant, benches))
         for bench, outcomes in benches.items():
             for name, outcome in outcomes.items():
-                shown = outcome.get("failed") or ", ".join(f"{k}={v:.5g}" for k, v in outcome["figures"].items())
+                shown = outcome.get("failed") or ", ".join(f"{k}={value_text(v)}" for k, v in outcome["figures"].items())
                 label = f"{copy.stem} {variant}" if variant else copy.stem
                 print(f"{label} {bench} {name}: {shown}", flush=True)
 

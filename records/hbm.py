@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from recorded import commit_name, layout_source, paragraph, sim_command, simulate, table
+from recorded import commit_name, layout_source, paragraph, sim_command, simulate, table, value_text
 
 CONFIG = Path("signoff/lerret.toml")
 DOC = Path("doc/hbm.rst")
@@ -80,7 +80,7 @@ def run_mode(job):
     for corner in CORNERS:
         outcome = simulate(CONFIG, f"hbm_{mode}", corner, TIMEOUT, needed, variant=top)
         results[corner] = outcome
-        shown = outcome.get("failed") or ", ".join(f"{k}={v:.4g}" for k, v in outcome["figures"].items())
+        shown = outcome.get("failed") or ", ".join(f"{k}={value_text(v, '{:.4g}')}" for k, v in outcome["figures"].items())
         print(f"{top} hbm_{mode} {corner}: {shown} ({outcome['seconds']:.0f} s)", flush=True)
     return results
 

@@ -64,6 +64,13 @@ def figure_value(text):
     return (float(low), float(high)) if dots else float(text)
 
 
+def value_text(value, form="{:.5g}"):
+    """A figure, or the range of one that the bench printed more than once."""
+    if isinstance(value, tuple):
+        return " to ".join(form.format(end) for end in value)
+    return form.format(value)
+
+
 def post_figures(log):
     """The "name = value" lines that rfmeas.run_post prints, or nothing where the log is missing."""
     if not log.is_file():
