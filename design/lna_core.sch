@@ -56,7 +56,9 @@ N -200 130 -200 100 {lab=CBM}
 C {lab_pin.sym} -200 100 0 1 {name=l_CB2B_top sig_type=std_logic lab=CBM}
 N -200 190 -200 220 {lab=LGA}
 C {lab_pin.sym} -200 220 0 1 {name=l_CB2B_bottom sig_type=std_logic lab=LGA}
-T {4.9 pF in all, 13 ohm in band, tuned out by Lg. Two halves in series, because a 2 kV discharge puts 17 V across one MIM, over its 15 V minimum breakdown, and each half is two devices, because MIM.g allows 5625 um2} -460 235 0 0 0.2 0.2 {}
+T {4.9 pF in all, 13 ohm in band, tuned out by Lg. Two halves in series,
+because 2 kV puts 17 V across one MIM (15 V minimum breakdown).
+Each half is two devices, because MIM.g allows 5625 um2 a device.} -460 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -80 80 0 0 {name=RCB
 w=0.5e-6
 l=10e-6

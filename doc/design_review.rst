@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model. R17 to R24 come from a third review, made when every row of the specification was met on the extracted layouts, which read the plan for the 2 kV human-body model and the distributed-diode variant against a scratch 2 kV run of the extracted IP at tt.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model. R17 to R24 come from a third review, made when every row of the specification was met on the extracted layouts, which read the plan for the 2 kV human-body model and the distributed-diode variant against a scratch 2 kV run of the extracted IP at tt. R25 to R31 come from reading the 2 kV runs against the kit's own ratings (SG13G2 Process Specification, MIM Capacitor, NMOS and PMOS; SG13G2 Layout Rules, MIM and ESD Protection Devices), with scratch 2 kV runs that printed each MIM's voltage, and from a fourth review of the repairs by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -134,5 +134,41 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - CI installs into a virtual environment under build/.
      - .ci/run.
+
+   * - R25
+     - CB (RFI to LGA, one 4.9 pF cap_cmim) sees the pad less M1's clamped gate under 2 kV, 14.0 to 14.5 V at 1.22 A (scratch, extracted), against the kit's 15 V minimum MIM breakdown. CT1 and CT2 carry LT's drop, 11.5 to 11.7 V. No row covered it.
+     - high
+     - CB and each CT are two cap_cmim halves in series (doc/notes/mim-stress.rst). Each 2 kV deck and the zap print the peak across every cap_cmim and the largest as mim_v.
+     - hbm_mim rows of signoff/lerret/tank.toml and wide.toml, at most 15 V in every mode that runs (PS and ND at every corner, NS, PD and rail at tt on the tank top, PS and ND at tt on the wide top). ``make hbm`` on commit b270c92 (extracted) reads at most 8.86 V on the tank top (CB's LGA half, NS and ND at ff_hot) and 2.69 V on the wide top, against the 13 V aimed at.
+   * - R26
+     - The source gave 1.22 A into a short, near the floor of the standard's 1.20 to 1.48 A window for 2 kV, and every stress scales with the current. At 1.48 A the single CB read 16.55 V and CT1 13.67 V in PS at tt (scratch copy with the earlier cells, schematic).
+     - high
+     - Every 2 kV deck charges the same network to hbm_volts, 2425 V, which gives 1.48 A into a short. The rows that existed stay as they were, now at this current.
+     - tests/test_hbm.py holds the 1.48 A setting, in both polarities, and the 2000 V one to the standard's waveform, and checks that the setting reads 1.48 A within 5 mA. Every 2 kV row in CI on commit b270c92 is met at 1.48 A.
+   * - R27
+     - One 9.75 pF half of CB needs about 6500 um2, over the 5625 um2 per device of rule MIM.g, and the middle node of two series MIMs has no DC path.
+     - medium
+     - Each half of CB is two 57 um devices in parallel, each half of CT one 31.8 um device. Each middle node has an rhigh bleed of 150 kohm (117 kohm at bcs) to the pad side and a label, and esd_tanks has a VSS pin for the bleeds' bodies. The halves cost 0.1 dB of NF and 2.5 dB of S11 at tt on the tank top, with Lg kept at 7.0 nH.
+     - signoff's DRC of every cell, whose maximal deck applies MIM.g (no error in the main run). The tank_cap row (682 fF at ff_cold against 675 fF), the rf, esd and stability rows on both tops, and the MIM rows that read each half on the extraction.
+   * - R28
+     - DN1, DP1, DG1 and DG2 were 0.13 um, while the layout rules recommend at least 0.36 um for I/O devices, and the thin-oxide MOS breaks down at 2.0 to 2.7 V drain to source and 12 V at the junction. Under 2 kV the reverse-biased ESD diode's drain reads 15 to 20 V.
+     - medium
+     - All four take 0.36 um with the same junction areas and perimeters (doc/notes/esd-diode-length.rst). The datasheet cites the ratings beside the 2 kV table and says what the model cannot show. The overstress of the reverse-biased diode stays open in signoff/pending.
+     - esd_diodes and gate_diodes configurations, the diode_cap row (674 fF at ff_cold) and the 2 kV rows, all met in the main run.
+   * - R29
+     - The clamp's start-up after a power-up edge had no row, was measured only to the first release and only through 0.5 ohm, and its run ended at 5 us. An earlier hold design never let go through 10 ohm at ff_hot.
+     - medium
+     - The edge bench powers four clamps with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply, for 8 us.
+     - edge_release (at most 5 us) and edge_current (at most 0.05 mA) rows of signoff/rail_clamp.toml at its six corners: 2.27 us at ss_cold and 0.006 mA at ff_hot in the main run. The earlier hold design reads 8 us and 72.7 mA on the same bench (scratch schematic at ff_hot).
+   * - R30
+     - The disabled VDD current was printed at tt only (0.11 uA). At ff_hot it reads 6.1 uA, most of it the BigFET's leakage, and with EN low the IP also sinks IREF's 100 uA.
+     - low
+     - The power bench prints the disabled VDD current, the clamp's share from a second clamp on its own supply, and the IREF current, at every corner. The datasheet's power table carries them and says that the reference must be switched off with EN.
+     - disabled_current row of signoff/lerret.toml (at most 10 uA) at every corner on both tops, 6.13 uA on the tank top at ff_hot in the main run.
+   * - R31
+     - benches/ held the decks beside seven scripts that record runs for the datasheet, and the lookup of the netlists' source existed twice.
+     - low
+     - The recording scripts moved to records/ in one step, with their helpers in records/recorded.py, and conv_reference.py uses its layout_source.
+     - ``make hbm``, ``make crossings``, ``make conv-reference``, ``make two-tone``, ``make touchstone`` and ``make plots`` rerun on commit b270c92 after the move.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.

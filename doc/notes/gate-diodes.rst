@@ -71,3 +71,8 @@ ff_hot    4.53 V          41.4 mA         5.05 V    -1.14 V         38.3 mA
 The earlier scratch run without the diodes had put the gate at 14.4 V (PS) and -11.9 V (NS) at tt. The diodes carry up to 48 mA, more than the 30 mA they were sized for, which is still 8.7 mA per um of drain perimeter. In PS the gate follows VDD, which the 300 um rail clamp of these runs let rise past 4 V, so the PS gate stayed over 4.5 V. With the rail clamp rebuilt for 1.5 A (doc/notes/rail-clamp-hbm.rst) the gate rows are met in every mode at every corner, and doc/hbm.rst (``make hbm``) holds those figures.
 
 With DG1 left out (tests/faults/gate_vss_diode_left_out.patch, applied to a scratch copy) the cell still passes DRC and LVS. The dn_drop row then reads 62 V at tt, and the scratch NS run at tt puts M1's gate at -11.8 V.
+
+Later change
+------------
+
+The figures above are for devices of 1 um by 0.13 um. DG1 and DG2 now have the 0.36 um channel that the layout rules recommend for I/O devices, with the same drain area and perimeter (doc/notes/esd-diode-length.rst). In the CI run on commit b270c92 (extracted) the drops read at most 1.116 V (DG1) and 1.102 V (DG2) at ss_cold, and the capacitance at G at most 6.42 fF at ss_hot. Under 2 kV at 1.48 A the diodes carry up to 10.6 mA per um (ND at ss_cold, doc/hbm.rst).

@@ -1,6 +1,6 @@
 # lerret-tank
 
-lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. The RF pad is guarded by the LCD impedance-isolation structure of Ker and Hsiao ("Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3): a parallel LC tank sits between the pad and each ESD diode and is tuned just under the band, so the diodes' junction capacitance is largely hidden from the input match. The diodes are gate-tied sg13_lv transistors used for their drain junctions, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode LNA on the kit's RF transistor model follows. Its bias comes from a trimmed mirror on a 100 uA reference, and an enable pin powers the mirror down, grounds the gate and turns the cascode off. For a 2 kV human-body-model discharge, secondary diodes hold M1's gate within a diode drop of the rails, and the rail clamp's 1500 um BigFET stays on for over a microsecond after its detector fires. The main figure is the noise figure at the pad, ESD network included.
+lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. The RF pad is guarded by the LCD impedance-isolation structure of Ker and Hsiao ("Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3): a parallel LC tank sits between the pad and each ESD diode and is tuned just under the band, so the diodes' junction capacitance is largely hidden from the input match. The diodes are gate-tied sg13_lv transistors used for their drain junctions, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode LNA on the kit's RF transistor model follows. Its bias comes from a trimmed mirror on a 100 uA reference, and an enable pin powers the mirror down, grounds the gate and turns the cascode off. For a 2 kV human-body-model discharge, secondary diodes hold M1's gate within a diode drop of the rails, the rail clamp's 1500 um BigFET stays on for over a microsecond after its detector fires, and CB and the tank capacitors are each two MIM capacitors in series, so that none sees more than about half the pad's voltage. The main figure is the noise figure at the pad, ESD network included.
 
 The IP comes in two tops with the same pins, LNA, bias, enable, clamp and secondary diodes. lerret_tank (design/lerret_tank.spice) has the LCD tanks. lerret_wide (design/lerret_wide.spice) has a distributed ESD line in their place, after the distributed ESD protection diodes of the review of low-capacitance RF ESD protection (Section II): eight esd_section cells, each a gate-tied NMOS and PMOS, split into half sections at the ends and pairs at three inner nodes, with 0.62 nH inductors between the nodes, so that the line is a 50 ohm artificial transmission line up to about 25 GHz. The line is matched from 0.1 to 10 GHz, and its small inductors carry the ESD current with under 1 ohm each where LT has 9.7 ohm.
 
@@ -36,34 +36,37 @@ The wide top replaces everything left of CB:
 
 ## Results
 
-Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit fa63c82, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 19 minutes on 8 cores, part of it beside a `make crossings` run (200 bench runs, 4001 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
+Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit b270c92, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 15 minutes on 8 cores (214 bench runs, 2839 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
 
 | row of the specification | bench | tank, tt | tank, worst | wide, tt | wide, worst | limit |
 |---|---|---|---|---|---|---|
-| gain against the available voltage, worst of 2.40 to 2.48 GHz | rf | 19.48 dB | 18.72 dB, ff_hot | 19.45 dB | 18.77 dB, ff_hot | at least 14 dB |
-| noise figure at the pad, worst of band | rf | 2.85 dB | 3.43 dB, ff_hot | 2.77 dB | 3.32 dB, ss_hot | at most 4.0 dB (stretch 3.0 dB at tt) |
-| S11, worst of band | rf | -17.6 dB | -16.8 dB, ff_cold | -23.1 dB | -18.8 dB, ff_cold | at most -8 dB |
-| gain over 16 mismatch samples | rf | 19.33 to 19.86 dB | 19.33 dB, sample 3 | 19.13 to 19.72 dB | 19.13 dB, sample 1 | at least 14 dB |
-| least mu, 0.1 to 10 GHz | stability | 1.46 | 1.42, ss_cold | 1.58 | 1.54, ss_cold | at least 1.0 |
-| ESD network loss, worst of band | esd | 0.33 dB | 0.44 dB, ff_hot | 0.33 dB | 0.34 dB, ss_hot | at most 1.0 dB |
-| ESD diode junctions, all together | esd | 770 fF | 681 fF, ff_cold | 893 fF | 791 fF, ff_cold | at least 600 fF |
-| pad peak under the 8 V zap | zap | 3.06 V | 3.14 V, ss_cold | 1.88 V | 1.94 V, ss_cold | at most 4.5 V |
-| supply power, enabled | power | 8.15 mW | 8.47 mW, mismatch sample 14 | 8.15 mW | 8.55 mW, mismatch sample 6 | at most 10 mW at tt |
-| tone gain from power-up and enable, -40 dBm | function | 19.42 dB | 18.66 dB, ff_hot | 19.32 dB | 18.65 dB, ff_hot | at least 14 dB |
-| IIP3, model | model | -3.48 dBm | | -3.51 dBm | | at least -12 dBm at tt |
-| model gain against the transistors' at 2.45 GHz | model | 0.024 dB | 0.025 dB, ss_hot | 0.029 dB | 0.033 dB, ff_hot | at most 0.5 dB |
+| gain against the available voltage, worst of 2.40 to 2.48 GHz | rf | 19.41 dB | 18.63 dB, ff_hot | 19.43 dB | 18.73 dB, ff_hot | at least 14 dB |
+| noise figure at the pad, worst of band | rf | 2.95 dB | 3.54 dB, ff_hot | 2.82 dB | 3.36 dB, ss_hot | at most 4.0 dB (stretch 3.0 dB at tt) |
+| S11, worst of band | rf | -15.1 dB | -14.5 dB, ff_cold | -20.4 dB | -16.9 dB, ff_cold | at most -8 dB |
+| gain over 16 mismatch samples | rf | 19.04 to 19.75 dB | 19.04 dB, sample 11 | 19.23 to 19.78 dB | 19.23 dB, sample 8 | at least 14 dB |
+| least mu, 0.1 to 10 GHz | stability | 1.48 | 1.44, ss_cold | 1.60 | 1.56, ss_cold | at least 1.0 |
+| ESD network loss, worst of band | esd | 0.35 dB | 0.46 dB, ff_hot | 0.33 dB | 0.34 dB, ss_hot | at most 1.0 dB |
+| ESD diode junctions, all together | esd | 763 fF | 674 fF, ff_cold | 893 fF | 791 fF, ff_cold | at least 600 fF |
+| pad peak under the 8 V zap | zap | 3.07 V | 3.14 V, ss_cold | 1.88 V | 1.94 V, ss_cold | at most 4.5 V |
+| supply power, enabled | power | 8.14 mW | 9.02 mW, mismatch sample 11 | 8.14 mW | 8.80 mW, mismatch sample 16 | at most 10 mW at tt |
+| tone gain from power-up and enable, -40 dBm | function | 19.05 dB | 18.39 dB, ff_hot | 19.01 dB | 18.43 dB, ff_hot | at least 14 dB |
+| IIP3, model | model | -3.38 dBm | | -3.46 dBm | | at least -12 dBm at tt |
+| model gain against the transistors' at 2.45 GHz | model | 0.023 dB | 0.025 dB, ss_hot | 0.029 dB | 0.033 dB, ff_hot | at most 0.5 dB |
 
 On the wide top the esd rows read the distributed line between 50 ohm ports, and the junction row counts the drain junctions of all eight sections. Its own rows hold the line alone from 0.1 to 10 GHz: the loss is at most 0.42 dB (ss_hot, limit 1.0 dB) and S11 at most -21.1 dB (ff_cold, limit -10 dB).
 
-Beyond the specification, the project holds a 2 kV human-body-model discharge (100 pF, 1.5 kohm, 7.5 uH) to its own rows in signoff/lerret/TOP.toml, from the same run. On the tank top PS and ND run at every corner and NS, PD and the rail mode at tt. On the wide top PS and ND run at tt. `make hbm` runs every mode of the tank top and PS and ND of the wide top at every corner (doc/hbm.rst).
+Beyond the specification, the project holds a 2 kV human-body-model discharge (100 pF, 1.5 kohm, 7.5 uH) to its own rows in signoff/lerret/TOP.toml, from the same run. The source is charged so that it gives 1.48 A into a short, the top of the standard's window for 2 kV. On the tank top PS and ND run at every corner and NS, PD and the rail mode at tt. On the wide top PS and ND run at tt. `make hbm` runs every mode of the tank top and PS and ND of the wide top at every corner (doc/hbm.rst).
 
-| own row, 2 kV | tank, worst of five modes | wide, worst of PS and ND at tt | limit |
+| own row, 2 kV at 1.48 A | tank, worst of five modes | wide, worst of PS and ND at tt | limit |
 |---|---|---|---|
-| M1's gate to source | 2.62 V, PS at ss_hot | 2.25 V, PS | at most 4.5 V |
-| VDD to VSS | 1.80 V, ND at ss_hot | 1.53 V, PS and ND | at most 4.5 V |
-| peak current per um of drain perimeter, ESD and secondary diodes | 8.91 mA/um, DG1 or DG2 in ND at ss_cold | 13.8 mA/um, DS1 of the worst section in ND | at most 23 mA/um |
+| M1's gate to source | 2.84 V, PS at ss_hot | 2.28 V, PS | at most 4.5 V |
+| VDD to VSS | 2.03 V, ND at ss_hot | 1.69 V, PS and ND | at most 4.5 V |
+| peak current per um of drain perimeter, ESD and secondary diodes | 10.6 mA/um, DG1 or DG2 in ND at ss_cold | 16.7 mA/um, DS1 of the worst section in ND | at most 23 mA/um |
+| largest peak across any MIM capacitor | 8.86 V, ND at ff_hot | 2.28 V, PS | at most 15 V |
 
-The pad reaches 13.5 to 17 V in the four pad modes on the tank top and 4.7 V on the wide top. It is printed but not bound, because the kit's junctions have no breakdown or snapback and turn linear above IMAX (see the datasheet).
+The pad reaches 16.2 to 20.2 V in the four pad modes on the tank top and 5.4 V on the wide top at tt. It is printed but not bound, because the kit's junctions have no breakdown or snapback and turn linear above IMAX. The reverse-biased ESD diode's drain therefore reads far over the thin-oxide device's ratings, which no run can judge, and signoff/pending keeps that open (see the datasheet).
+
+Two more own rows hold the IP beyond the specification. The disabled VDD current is at most 6.13 uA (ff_hot, limit 10 uA), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. The rail clamp lets go within 2.27 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us).
 
 doc/datasheet.md gives the pins, the operating conditions, the margins, the trim codes, the noise budget, the 2 kV figures by mode, the three ESD networks side by side, the wide top, the Touchstone views, the changes from the 0.25 um original and the plots.
 

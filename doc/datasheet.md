@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit fa63c82, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit b270c92, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -34,23 +34,36 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 
 | row of the specification | limit | typical (tt) | worst, at corner | margin | source |
 |---|---|---|---|---|---|
-| voltage gain | at least 14 dB | 19.48 dB | 18.72 dB, ff_hot | 4.72 dB | extracted, rf bench |
-| noise figure at the pad, ESD included | at most 4.0 dB | 2.85 dB | 3.43 dB, ff_hot | 0.57 dB | extracted, rf bench (.noise) |
-| noise figure, stretch | at most 3.0 dB at tt | 2.85 dB | | 0.15 dB | extracted, rf bench |
-| S11 | at most -8 dB | -17.6 dB | -16.8 dB, ff_cold | 8.8 dB | extracted, rf bench |
-| insertion loss of the ESD network alone | at most 1.0 dB | 0.33 dB | 0.44 dB, ff_hot | 0.56 dB | extracted, esd bench |
-| ESD diode junctions at the pad's DC bias | at least 600 fF | 770 fF | 681 fF, ff_cold | 81 fF | extracted, esd bench |
-| peak pad voltage under the 8 V zap | at most 4.5 V | 3.06 V | 3.14 V, ss_cold | 1.36 V | extracted, zap bench |
-| supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.47 mW, mismatch sample 14 | 1.53 mW | extracted, power bench |
-| IIP3 | at least -12 dBm at tt | -3.48 dBm | | 8.52 dB | model, model bench |
-| model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.024 dB | 0.025 dB, ss_hot | 0.48 dB | model against extracted, model bench |
-| gain over 16 mismatch samples | at least 14 dB | 19.33 to 19.86 dB | 19.33 dB, sample 3 | 5.33 dB | extracted, rf bench |
-| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.46 | 1.42, ss_cold | 0.42 | extracted, stability bench |
-| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.42 dB | 18.66 dB, ff_hot | 4.66 dB | extracted, function bench (transient) |
+| voltage gain | at least 14 dB | 19.41 dB | 18.63 dB, ff_hot | 4.63 dB | extracted, rf bench |
+| noise figure at the pad, ESD included | at most 4.0 dB | 2.95 dB | 3.54 dB, ff_hot | 0.46 dB | extracted, rf bench (.noise) |
+| noise figure, stretch | at most 3.0 dB at tt | 2.95 dB | | 0.05 dB | extracted, rf bench |
+| S11 | at most -8 dB | -15.1 dB | -14.5 dB, ff_cold | 6.5 dB | extracted, rf bench |
+| insertion loss of the ESD network alone | at most 1.0 dB | 0.35 dB | 0.46 dB, ff_hot | 0.54 dB | extracted, esd bench |
+| ESD diode junctions at the pad's DC bias | at least 600 fF | 763 fF | 674 fF, ff_cold | 74 fF | extracted, esd bench |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 3.07 V | 3.14 V, ss_cold | 1.36 V | extracted, zap bench |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 9.02 mW, mismatch sample 11 | 0.98 mW | extracted, power bench |
+| IIP3 | at least -12 dBm at tt | -3.38 dBm | | 8.62 dB | model, model bench |
+| model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.023 dB | 0.025 dB, ss_hot | 0.48 dB | model against extracted, model bench |
+| gain over 16 mismatch samples | at least 14 dB | 19.04 to 19.75 dB | 19.04 dB, sample 11 | 5.04 dB | extracted, rf bench |
+| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.48 | 1.44, ss_cold | 0.44 | extracted, stability bench |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.05 dB | 18.39 dB, ff_hot | 4.39 dB | extracted, function bench (transient) |
+| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 6.13 uA, ff_hot | 3.87 uA | extracted, power bench |
 
-Every row is met at every corner it is held at. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
+Every row is met at every corner it is held at. The last row is the project's own. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
 
-The power row counts VDD and IREF with the IP enabled. Disabled, the IP draws 0.11 uA from VDD at tt (power bench), most of it the 1500 um clamp's leakage.
+The noise figure rose by 0.1 dB at tt when CB and the tank capacitors became series halves for the 2 kV discharge, because the halves' bottom plates load the input (doc/notes/mim-stress.rst).
+
+The power row counts VDD and IREF with the IP enabled. With EN low, the power bench reads the VDD current at every corner, and a second rail_clamp in the same deck, on its own copy of the supply, gives the clamp's share. An own row holds the disabled current to 10 uA.
+
+| corner | VDD current, EN low | of it the rail clamp | IREF current sunk to VSS |
+|---|---|---|---|
+| tt | 0.11 uA | 0.10 uA | 99.9 uA |
+| ss_cold | 0.4 nA | 0.2 nA | 99.9 uA |
+| ss_hot | 0.13 uA | 0.12 uA | 99.9 uA |
+| ff_cold | 0.03 uA | 0.03 uA | 99.9 uA |
+| ff_hot | 6.13 uA | 5.84 uA | 99.9 uA |
+
+These come from the main run (extracted), and the wide top reads the same to within 0.02 uA. With EN low the IP still sinks the whole of IREF to VSS, so the 100 uA reference must be switched off together with EN wherever the disabled current matters.
 
 ![Gain, noise figure and S11 from 2.3 to 2.6 GHz](plots/rf_sweep.png)
 
@@ -60,21 +73,21 @@ The rf bench prints each device group's share of the output noise at 2.45 GHz.
 
 | corner | source | M1 | Lg | RL | ESD network | M2 | Ls, Ld, bias, rest |
 |---|---|---|---|---|---|---|---|
-| tt | 52.4 % | 21.4 % | 14.0 % | 4.1 % | 3.5 % | 2.5 % | 2.1 % |
-| ff_hot | 46.3 % | 23.5 % | 15.1 % | 4.8 % | 5.0 % | 2.5 % | 2.8 % |
+| tt | 51.3 % | 21.8 % | 14.7 % | 4.1 % | 3.6 % | 2.5 % | 2.1 % |
+| ff_hot | 45.2 % | 24.1 % | 15.6 % | 4.8 % | 5.1 % | 2.5 % | 2.8 % |
 
-Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10 at 2.45 GHz. On the schematic the same design reads NF 3.01 dB at tt and 3.63 dB at ff_hot (`signoff sim signoff/lerret.toml rf --corner CORNER --schematic` on commit aeba8d3).
+Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10 at 2.45 GHz. These shares come from the main run, extracted. On the schematic the same design reads NF 3.02 dB at tt and 3.64 dB at ff_hot (`signoff sim signoff/lerret.toml rf --corner CORNER --schematic` on commit b270c92).
 
 ### Trim codes
 
 | code (TRIM1 TRIM0) | M1 current | gain at 2.45 GHz | NF at 2.45 GHz | S11 at 2.45 GHz |
 |---|---|---|---|---|
-| 00 | 6.18 mA | 19.28 dB | 2.84 dB | -19.3 dB |
-| 01 (nominal) | 6.74 mA | 19.55 dB | 2.81 dB | -18.6 dB |
-| 10 | 7.45 mA | 19.85 dB | 2.78 dB | -17.8 dB |
-| 11 | 8.36 mA | 20.17 dB | 2.75 dB | -16.8 dB |
+| 00 | 6.18 mA | 19.20 dB | 2.93 dB | -16.7 dB |
+| 01 (nominal) | 6.74 mA | 19.47 dB | 2.90 dB | -16.1 dB |
+| 10 | 7.45 mA | 19.76 dB | 2.87 dB | -15.5 dB |
+| 11 | 8.36 mA | 20.08 dB | 2.84 dB | -14.7 dB |
 
-These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit 3600774, extracted. The codes are monotonic with steps of 9.2, 10.5 and 12.3 %. Every other figure in this datasheet is at code 01.
+These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit b270c92, extracted. The codes are monotonic with steps of 9.2, 10.5 and 12.3 %. Every other figure in this datasheet is at code 01.
 
 ## Linearity and the behavioural model
 
@@ -82,16 +95,16 @@ The Verilog-A model (model/lerret_tank.va, built by `make model`) has the IP's e
 
 | figure, tt | model | transistors, extracted |
 |---|---|---|
-| gain at 2.45 GHz | 19.57 dB | 19.55 dB |
-| S11 at 2.45 GHz | -19.2 dB | -19.2 dB |
-| input 1 dB compression | -12.4 dBm | -11.2 dBm |
-| IIP3 (2.44 and 2.45 GHz) | -3.5 dBm | +2.3 dBm at -35 dBm tones, +2.0 at -30, +0.9 at -25 |
+| gain at 2.45 GHz | 19.50 dB | 19.47 dB |
+| S11 at 2.45 GHz | -16.1 dB | -16.1 dB |
+| input 1 dB compression | -12.3 dBm | -11.1 dBm |
+| IIP3 (2.44 and 2.45 GHz) | -3.4 dBm | +2.4 dBm at -35 dBm tones, +2.1 at -30, +1.0 at -25 |
 
-The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -2.1 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band. The wide top's model, fitted to its own transistor runs, reads an IIP3 of -3.51 dBm at tt and -5.1 to -2.2 dBm over the corners, with its gain within 0.033 dB of the transistors' at 2.45 GHz.
+The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` on commit b270c92 (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -1.9 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band. The wide top's model, fitted to its own transistor runs, reads an IIP3 of -3.46 dBm at tt and -5.1 to -2.1 dBm over the corners, with its gain within 0.033 dB of the transistors' at 2.45 GHz.
 
 The transistors hold their gain longer than a tanh and then compress faster, so the fitted law puts its knee about 1 dB early and its intercept about 6 dB under the transistors' two-tone. The model is therefore pessimistic for linearity and accurate for small-signal gain and match.
 
-To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the tank top's card reads `cpad=339f rin=50.5 lin=4.08n cin=1.07p gm=80.6m isat=10.2m rout=103.8 lout=12.3n cout=209f idd=6.74m riref=7.49k` and the wide top's `cpad=1.02p rin=35.0 lin=4.98n cin=1.23p gm=77.1m isat=10.3m rout=103.0 lout=12.0n cout=217f idd=6.74m riref=7.49k` (main run). The shunt capacitance is needed by the wide top, whose line leaves the pad with a flat reactance that no series network fits (doc/notes/model-input-fit.rst). The model holds trim code 01 and ignores the trim pins.
+To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the tank top's card reads `cpad=466f rin=51.6 lin=4.04n cin=1.09p gm=82.5m isat=10.2m rout=104.1 lout=12.3n cout=211f idd=6.74m riref=7.49k` and the wide top's `cpad=1.13p rin=32.3 lin=4.47n cin=1.40p gm=83.8m isat=10.3m rout=103.3 lout=11.9n cout=218f idd=6.74m riref=7.49k` (main run). The shunt capacitance is needed by the wide top, whose line leaves the pad with a flat reactance that no series network fits (doc/notes/model-input-fit.rst). The model holds trim code 01 and ignores the trim pins.
 
 ![Compression of the transistors and the model](plots/model_compression.png)
 
@@ -99,38 +112,43 @@ To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, p
 
 ## ESD protection
 
-Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge), DP1 forward, VDD and the rail clamp. A negative zap to VDD flows through the clamp, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 3.06 V at tt and 3.14 V at ss_cold.
+Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge), DP1 forward, VDD and the rail clamp. A negative zap to VDD flows through the clamp, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 3.07 V at tt and 3.14 V at ss_cold.
 
 | figure under the zap | tt | worst, at corner |
 |---|---|---|
-| pad peak | 3.06 V | 3.14 V, ss_cold |
-| M1 gate peak | 1.77 V | 1.94 V, ss_cold |
+| pad peak | 3.07 V | 3.14 V, ss_cold |
+| M1 gate peak | 1.78 V | 1.95 V, ss_cold |
 | clamp gate at 100 ns | 0.70 V | 0.63 V, ff_hot |
+| largest peak across a MIM capacitor (CEX) | 1.79 V | 1.98 V, ss_cold |
 
-M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.77 V at tt and 1.94 V at ss_cold, against 2.89 V and 2.97 V before the secondary diodes were added (CI on commit 0798598, extracted). No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V.
+M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.78 V at tt and 1.95 V at ss_cold (main run, extracted), against 2.89 V and 2.97 V before the secondary diodes were added (CI on commit 0798598, extracted). No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V.
 
 ![Pad and gate voltage under the zap](plots/zap.png)
 
 ### 2 kV human-body model
 
-The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge 100 pF charged to 2 kV through 1.5 kohm and 7.5 uH, with 1 pF at the pin (benches/hbm_source.spice), into the unpowered part in five modes. The source gives 1.22 A peak, 8.6 ns of rise and 150 ns of decay into a short, inside the standard's waveform, which tests/test_hbm.py checks. Unused pins float through 1 Gohm and every node starts at 0 V.
+The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge a 2 kV human-body-model source into the unpowered part in five modes: 100 pF through 1.5 kohm and 7.5 uH, with 1 pF at the pin (benches/hbm_source.spice). A tester may deliver anywhere in the standard's 1.20 to 1.48 A window for 2 kV, so every 2 kV deck charges the network to 2425 V, which gives 1.48 A peak into a short with 8.6 ns of rise and 150 ns of decay. tests/test_hbm.py holds that setting and the 2000 V one (1.22 A) to the standard's waveform. Unused pins float through 1 Gohm and every node starts at 0 V.
 
-Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. They add about 7 fF at the gate and moved NF by under 0.01 dB (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.22 A with VDD under 2 V because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
+Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. They add 6.4 fF at the gate (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.48 A with VDD at 2.05 V at worst because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
 
-The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, and every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit 3fd752d, extracted), worst of the five corners:
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit b270c92, extracted), worst of the five corners:
 
-| mode | M1 gate to source | VDD to VSS | VDD to VSS at 300 ns | pad | largest current per um |
-|---|---|---|---|---|---|
-| PS, pad positive to VSS | 2.62 V, ss_hot | 1.78 V, ss_hot | 0.87 V, ss_cold | 16.7 V, ss_hot | 8.7 mA/um, DG1 or DG2, ss_cold |
-| NS, pad negative to VSS | 1.56 V, ss_cold | 1.08 V, ss_cold | 0.91 V, ss_cold | 15.1 V, ss_hot | 8.4 mA/um, DN1, ss_cold |
-| PD, pad positive to VDD | 0.84 V, ff_hot | 0.79 V, ss_cold | 0.33 V, ff_cold | 15.1 V, ss_hot | 7.9 mA/um, DG1 or DG2, ss_cold |
-| ND, pad negative to VDD | 2.26 V, ss_hot | 1.80 V, ss_hot | 0.87 V, ss_cold | 16.9 V, ss_hot | 8.9 mA/um, DG1 or DG2, ss_cold |
-| rail, VDD positive to VSS | 0.51 V, ss_cold | 1.81 V, ss_hot | 0.87 V, ss_cold | 0.53 V, ss_cold | 0.5 mA/um, DG1 or DG2, ss_cold |
-| row | at most 4.5 V | at most 4.5 V | | printed only | at most 23 mA/um |
+| mode | M1 gate to source | VDD to VSS | VDD to VSS at 300 ns | pad | largest MIM | largest current per um |
+|---|---|---|---|---|---|---|
+| PS, pad positive to VSS | 2.84 V, ss_hot | 1.99 V, ss_hot | 0.90 V, ss_cold | 19.7 V, ss_hot | 8.67 V, ff_hot | 10.4 mA/um, DG1 or DG2, ss_cold |
+| NS, pad negative to VSS | 1.47 V, ss_cold | 1.04 V, ss_cold | 0.66 V, ff_cold | 18.2 V, ss_hot | 8.86 V, ff_hot | 10.2 mA/um, DN1, ss_cold |
+| PD, pad positive to VDD | 0.91 V, ff_hot | 0.85 V, ss_cold | 0.36 V, ff_cold | 18.0 V, ss_hot | 8.67 V, ff_hot | 9.5 mA/um, DG1 or DG2, ss_cold |
+| ND, pad negative to VDD | 2.54 V, ss_hot | 2.03 V, ss_hot | 0.90 V, ss_cold | 20.2 V, ss_hot | 8.86 V, ff_hot | 10.6 mA/um, DG1 or DG2, ss_cold |
+| rail, VDD positive to VSS | 0.48 V, ss_cold | 2.05 V, ss_hot | 0.90 V, ss_cold | 0.46 V, ss_cold | 2.05 V, ss_hot | 0.4 mA/um, DG1 or DG2, ss_cold |
+| row | at most 4.5 V | at most 4.5 V | | printed only | at most 15 V | at most 23 mA/um |
+
+The kit's MIM capacitor breaks down at 15 V minimum and 23 V typical (SG13G2 Process Specification, MIM Capacitor). CB and each tank capacitor are two cap_cmim halves in series for this reason (doc/notes/mim-stress.rst). CB's halves carry up to 8.86 V and the tank capacitors' halves up to 7.37 V, both in a negative mode at ff_hot, so the largest MIM stress leaves 6.1 V to the minimum breakdown. CEX follows M1's gate to source, and the other MIM capacitors (CCAS, CNB and the clamp's C1 and C2) stay under 2.1 V. doc/hbm.rst tables every MIM in every mode.
 
 The pad and the ESD diodes' drains are printed, not bound, because of two limits of the kit's models:
-- The MOS junction current is linearised above IMAX (1.54 mA for sg13_lv_nmos, 1.66 mA for sg13_lv_pmos), so each device instance adds about 16 ohm at ESD currents whatever its size. The ESD diodes' drop, and with LT's 9.7 ohm the pad's 15 to 17 V, follows their instance count and not the silicon.
-- No MOS model here has junction breakdown or snapback. The reverse-biased diode's drain reaches the pad's voltage less LT's drop (DN1 at 14.6 to 16.4 V in PS, DP1 at 15.7 to 16.8 V in ND). On silicon it would break down first, and a gate-tied NMOS that would snap back reads as an open junction here.
+- The MOS junction current is linearised above IMAX (1.54 mA for sg13_lv_nmos, 1.66 mA for sg13_lv_pmos), so each device instance adds about 16 ohm at ESD currents whatever its size. The ESD diodes' drop, and with LT's 9.7 ohm the pad's 16 to 20 V, follows their instance count and not the silicon.
+- No MOS model here has junction breakdown or snapback. The reverse-biased diode's drain reaches the pad's voltage less LT's drop: DN1 at 15.2 to 19.2 V to its gate in PS and PD, DP1 at 16.7 to 20.1 V in NS and ND.
+
+Against the kit's ratings these are far out of range. The thin-oxide sg13_lv MOS is rated for a BVDSS of 2.0 to 2.7 V (NMOS) and -2.2 to -2.9 V (PMOS) at 0.13 um, a junction breakdown of 12 V (N+ to p-well and P+ to n-well) and a 2.45 nm gate oxide (SG13G2 Process Specification, NMOS and PMOS). The pad and gate diodes are drawn at 0.36 um, the length that the layout rules recommend for I/O devices (SG13G2 Layout Rules, ESD Protection Devices, doc/notes/esd-diode-length.rst). On silicon the reverse-biased device would break down or snap back long before its drain reached 15 V, and would then carry part of the discharge and hold the pad lower. The model shows neither, so the pad and MIM figures here are pessimistic, but no run shows whether that device survives its own breakdown current, or what its 2.45 nm drain-to-gate overlap sees before it does. M1's gate to source reaches 2.84 V at worst for a few tens of ns, more than twice the 1.2 V supply that the thin oxide works at. No pulse rating of the oxide is applied here, and the 4.5 V row comes from the specification's pad limit. signoff/pending keeps the device ratings open for these reasons.
 
 Each diode's current is read through its tank inductor, with its CT's share added at CT's typical 0.76 pF, and the secondary diodes' through Lg, which also charges M1's gate and Cex. The 2 kV runs use ngspice's default reltol of 1e-3, because the RF benches' 1e-4 held some corners past 20 minutes (doc/notes/hbm-run-time.rst).
 
@@ -140,34 +158,34 @@ The conventional reference (design/esd_conv.spice) puts the same diodes as the L
 
 | figure | LCD, tt | distributed, tt | conventional, tt | LCD, worst | distributed, worst | conventional, worst |
 |---|---|---|---|---|---|---|
-| insertion loss in band | 0.33 dB | 0.33 dB | 0.42 dB | 0.44 dB, ff_hot | 0.34 dB, ss_hot | 0.52 dB, ss_hot |
-| noise figure in band | 0.33 dB | 0.34 dB | 0.005 dB | 0.53 dB, ff_hot | 0.41 dB, ss_hot | 0.007 dB, ss_hot |
-| pad susceptance in band | 3.1 mS | 0.57 mS | 12.6 mS | 4.4 mS, ss_hot | 1.7 mS, ss_hot | 14.2 mS, ss_hot |
-| insertion loss, 0.1 to 10 GHz | 3.98 dB | 0.40 dB | 4.21 dB | 4.23 dB, ff_hot | 0.42 dB, ss_hot | 4.85 dB, ss_hot |
-| S11, 0.1 to 10 GHz | -3.9 dB | -27.9 dB | -2.1 dB | -3.4 dB, ss_hot | -21.1 dB, ff_cold | -1.8 dB, ss_hot |
-| noise figure, 0.1 to 10 GHz | 3.43 dB | 0.41 dB | 0.07 dB | 4.05 dB, ss_hot | 0.51 dB, ss_hot | 0.11 dB, ss_hot |
-| pad susceptance, 0.1 to 10 GHz | 33.4 mS | 1.2 mS | 50.9 mS | 37.2 mS, ss_hot | 2.0 mS, ff_cold | 57.0 mS, ss_hot |
-| drain junctions at the pad's DC bias | 770 fF | 893 fF | 770 fF | 681 fF, ff_cold | 791 fF, ff_cold | 681 fF, ff_cold |
+| insertion loss in band | 0.35 dB | 0.33 dB | 0.41 dB | 0.46 dB, ff_hot | 0.34 dB, ss_hot | 0.51 dB, ss_hot |
+| noise figure in band | 0.34 dB | 0.34 dB | 0.005 dB | 0.55 dB, ff_hot | 0.41 dB, ss_hot | 0.007 dB, ss_hot |
+| pad susceptance in band | 3.4 mS | 0.57 mS | 12.5 mS | 4.8 mS, ss_hot | 1.7 mS, ss_hot | 14.1 mS, ss_hot |
+| insertion loss, 0.1 to 10 GHz | 4.07 dB | 0.40 dB | 4.17 dB | 4.43 dB, ff_hot | 0.42 dB, ss_hot | 4.81 dB, ss_hot |
+| S11, 0.1 to 10 GHz | -3.6 dB | -27.9 dB | -2.1 dB | -3.1 dB, ss_hot | -21.1 dB, ff_cold | -1.8 dB, ss_hot |
+| noise figure, 0.1 to 10 GHz | 3.50 dB | 0.41 dB | 0.07 dB | 4.13 dB, ss_hot | 0.51 dB, ss_hot | 0.11 dB, ss_hot |
+| pad susceptance, 0.1 to 10 GHz | 35.5 mS | 1.2 mS | 50.5 mS | 39.3 mS, ss_hot | 2.0 mS, ff_cold | 56.7 mS, ss_hot |
+| drain junctions at the pad's DC bias | 763 fF | 893 fF | 763 fF | 674 fF, ff_cold | 791 fF, ff_cold | 674 fF, ff_cold |
 
 The LCD tanks resonate near 2.3 GHz, so away from the band the LCD network is no better than the bare diodes. Its worst loss and noise figure lie near 1.9 GHz, where the tanks and diodes resonate in series, and its worst match at 10 GHz. The distributed line stays matched over the whole span.
 
 ![The three ESD networks alone from 0.1 to 10 GHz](plots/esd_networks.png)
 
-In the whole IP (`make conv-reference` on commit 3fd752d, doc/conv-reference.rst, extracted), the LCD and distributed rows are each top's rf bench, and the conventional row is the tank top with esd_conv in place of esd_lcd:
+In the whole IP (`make conv-reference` on commit b270c92, doc/conv-reference.rst, extracted), the LCD and distributed rows are each top's rf bench, and the conventional row is the tank top with esd_conv in place of esd_lcd:
 
 | corner | network | NF | gain | S11 |
 |---|---|---|---|---|
-| tt | LCD | 2.85 dB | 19.48 dB | -17.6 dB |
-| tt | distributed | 2.77 dB | 19.45 dB | -23.1 dB |
-| tt | conventional | 3.06 dB | 19.27 dB | -8.7 dB |
-| ff_hot | LCD | 3.43 dB | 18.72 dB | -17.4 dB |
-| ff_hot | distributed | 3.19 dB | 18.77 dB | -19.7 dB |
-| ff_hot | conventional | 3.61 dB | 18.49 dB | -7.8 dB |
-| ss_hot | LCD | 3.28 dB | 19.12 dB | -19.5 dB |
-| ss_hot | distributed | 3.32 dB | 19.00 dB | -20.9 dB |
-| ss_hot | conventional | 3.54 dB | 18.97 dB | -9.8 dB |
+| tt | LCD | 2.95 dB | 19.41 dB | -15.1 dB |
+| tt | distributed | 2.82 dB | 19.43 dB | -20.4 dB |
+| tt | conventional | 3.18 dB | 19.15 dB | -8.0 dB |
+| ff_hot | LCD | 3.54 dB | 18.63 dB | -15.0 dB |
+| ff_hot | distributed | 3.27 dB | 18.73 dB | -17.5 dB |
+| ff_hot | conventional | 3.76 dB | 18.34 dB | -7.2 dB |
+| ss_hot | LCD | 3.37 dB | 19.07 dB | -16.8 dB |
+| ss_hot | distributed | 3.36 dB | 19.00 dB | -22.7 dB |
+| ss_hot | conventional | 3.66 dB | 18.86 dB | -9.0 dB |
 
-The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at ff_hot, and the noise figure is 0.2 to 0.3 dB higher. The distributed line costs about as much noise as the LCD network, from its four 0.95 ohm inductors in series with the signal, and keeps the match at every corner.
+The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at ff_hot and only just meets it at tt, and the noise figure is 0.2 to 0.3 dB higher. The distributed line costs about as much noise as the LCD network, from its four 0.95 ohm inductors in series with the signal, and keeps the match at every corner.
 
 ## Wide top
 
@@ -188,37 +206,38 @@ The junction figures come from signoff/esd_section.toml (extracted, main run). T
 
 | row of the specification | limit | typical (tt) | worst, at corner | margin |
 |---|---|---|---|---|
-| voltage gain | at least 14 dB | 19.45 dB | 18.77 dB, ff_hot | 4.77 dB |
-| noise figure at the pad, ESD included | at most 4.0 dB | 2.77 dB | 3.32 dB, ss_hot | 0.68 dB |
-| noise figure, stretch | at most 3.0 dB at tt | 2.77 dB | | 0.23 dB |
-| S11 | at most -8 dB | -23.1 dB | -18.8 dB, ff_cold | 10.8 dB |
+| voltage gain | at least 14 dB | 19.43 dB | 18.73 dB, ff_hot | 4.73 dB |
+| noise figure at the pad, ESD included | at most 4.0 dB | 2.82 dB | 3.36 dB, ss_hot | 0.64 dB |
+| noise figure, stretch | at most 3.0 dB at tt | 2.82 dB | | 0.18 dB |
+| S11 | at most -8 dB | -20.4 dB | -16.9 dB, ff_cold | 8.9 dB |
 | insertion loss of the distributed line in band | at most 1.0 dB | 0.33 dB | 0.34 dB, ss_hot | 0.66 dB |
 | drain junctions of the eight sections | at least 600 fF | 893 fF | 791 fF, ff_cold | 191 fF |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 1.88 V | 1.94 V, ss_cold | 2.56 V |
-| supply power, enabled | at most 10 mW at tt | 8.15 mW | 8.55 mW, mismatch sample 6 | 1.45 mW |
-| IIP3 | at least -12 dBm at tt | -3.51 dBm | | 8.49 dB |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.80 mW, mismatch sample 16 | 1.20 mW |
+| IIP3 | at least -12 dBm at tt | -3.46 dBm | | 8.54 dB |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.029 dB | 0.033 dB, ff_hot | 0.47 dB |
-| gain over 16 mismatch samples | at least 14 dB | 19.13 to 19.72 dB | 19.13 dB, sample 1 | 5.13 dB |
-| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.58 | 1.54, ss_cold | 0.54 |
-| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.32 dB | 18.65 dB, ff_hot | 4.65 dB |
+| gain over 16 mismatch samples | at least 14 dB | 19.23 to 19.78 dB | 19.23 dB, sample 8 | 5.23 dB |
+| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.60 | 1.56, ss_cold | 0.56 |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.01 dB | 18.43 dB, ff_hot | 4.43 dB |
+| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 6.15 uA, ff_hot | 3.85 uA |
 | line loss alone, 0.1 to 10 GHz (own row) | at most 1.0 dB | 0.40 dB | 0.42 dB, ss_hot | 0.58 dB |
 | line S11 alone, 0.1 to 10 GHz (own row) | at most -10 dB | -27.9 dB | -21.1 dB, ff_cold | 11.1 dB |
 
-Every figure is from the main run, extracted, except IIP3 and the model's agreement, which come from the model fitted to the wide top's own transistor runs. At tt the output noise is 52.9 % source, 21.4 % M1, 12.6 % Lg, 4.3 % the line, 4.1 % RL and 2.6 % M2 (rf bench). The zap's pad peak is lower than the tank top's, because the first section sits on the pad with no inductor before it.
+Every figure is from the main run, extracted, except IIP3 and the model's agreement, which come from the model fitted to the wide top's own transistor runs. At tt the output noise is 52.4 % source, 21.7 % M1, 13.0 % Lg, 4.3 % the line, 4.1 % RL and 2.5 % M2 (rf bench). The zap's pad peak is lower than the tank top's, because the first section sits on the pad with no inductor before it.
 
 ### 2 kV human-body model
 
-The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit 3fd752d, extracted). The source, rows and limits are the tank top's.
+The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit b270c92, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
 
-| mode | M1 gate to source | VDD to VSS | pad | worst section, per um | pad's half section | DG1 or DG2 |
-|---|---|---|---|---|---|---|
-| PS, pad positive to VSS | 2.44 V, ss_cold | 1.81 V, ss_hot | 5.19 V, ss_hot | 13.9 mA/um in DS2, ss_cold and ff_cold | 0.44 A, ss_cold and ff_cold | 2.54 mA/um, ss_cold |
-| ND, pad negative to VDD | 1.09 V, ss_cold | 1.81 V, ss_hot | 5.13 V, ss_hot | 15.1 mA/um in DS1, ff_cold | 0.33 A, ss_cold and ff_cold | 1.03 mA/um, ss_cold |
-| row | at most 4.5 V | at most 4.5 V | printed only | at most 23 mA/um | printed only | at most 23 mA/um |
+| mode | M1 gate to source | VDD to VSS | pad | largest MIM | worst section, per um | pad's half section | DG1 or DG2 |
+|---|---|---|---|---|---|---|---|
+| PS, pad positive to VSS | 2.69 V, ss_hot | 2.05 V, ss_hot | 5.98 V, ss_hot | 2.69 V, ss_hot | 16.8 mA/um in DS2, ss_cold and ff_cold | 0.54 A, ss_cold and ff_cold | 2.71 mA/um, ss_cold |
+| ND, pad negative to VDD | 1.11 V, ss_cold | 2.05 V, ss_hot | 5.92 V, ss_hot | 2.05 V, ss_hot | 18.3 mA/um in DS1, ff_cold | 0.40 A, ss_cold and ff_cold | 1.13 mA/um, ss_cold |
+| row | at most 4.5 V | at most 4.5 V | printed only | at most 15 V | at most 23 mA/um | printed only | at most 23 mA/um |
 
-Each node's section current is what its line inductors do not pass on, read per um of the schematic's drain perimeter (DS1 22 um, DS2 32 um). The pad stays near 5 V, where the tank top's reaches 15 to 17 V, because the line's inductors drop under 1 ohm each. The same model limits apply as on the tank top:
-- Above IMAX each section instance adds about 16 ohm, so the eight sections share the discharge almost by count, and the pad's half section carries 0.29 to 0.44 A. On silicon, with no such resistance, the half section on the pad would carry a larger share, and its junction edge would be the first to fail.
-- The reverse-biased device of each section (DS1 in PS, DS2 in ND) sees the pad's 3.7 to 5.2 V between drain and gate. The kit rates its thin-oxide MOS at 0.13 um for a BVDSS of 2.0 to 2.7 V (SG13G2 Process Specification, NMOS and PMOS). The sections' 0.36 um channel may raise that somewhat, but the pad's voltage is well over it, so on silicon the device would break down or snap back. The model shows neither. No row here holds the gate oxide (2.45 nm) to a voltage, and signoff/pending lists the device ratings as open.
+Each node's section current is what its line inductors do not pass on, read per um of the schematic's drain perimeter (DS1 22 um, DS2 32 um). The pad stays near 6 V, where the tank top's reaches 16 to 20 V, because the line's inductors drop under 1 ohm each. For the same reason CB's halves carry at most 1.22 V, and the largest MIM stress is CEX, which follows M1's gate, or the clamp's C2. The same model limits apply as on the tank top:
+- Above IMAX each section instance adds about 16 ohm, so the eight sections share the discharge almost by count, and the pad's half section carries 0.35 to 0.54 A. On silicon, with no such resistance, the half section on the pad would carry a larger share, and its junction edge would be the first to fail.
+- The reverse-biased device of each section (DS1 in PS, DS2 in ND) sees up to about 6 V between drain and gate, over the thin-oxide BVDSS of 2.0 to 2.7 V, so on silicon it would break down or snap back. The model shows neither, and signoff/pending keeps the device ratings open.
 
 ## Touchstone views
 
@@ -253,10 +272,12 @@ With EN low while VDD ramps from 0 V in 1 us, M2's gate is held low through ENI 
 | figure | tt | worst, at corner |
 |---|---|---|
 | supply current peak with EN low during the ramp | 0.005 mA | 0.017 mA, ff_hot |
-| EN rise to gate bias within 2 % | 459 ns | 712 ns, ss_cold |
+| EN rise to gate bias within 2 % | 492 ns | 727 ns, ss_cold |
 | clamp gate during the ramp | 0.10 V | 0.13 V, ss_cold |
 
-With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml).
+These come from the function bench in the main run, extracted. With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml), and the IP sinks the reference's whole 100 uA (see Performance).
+
+A fast supply edge fires the rail clamp, and its hold then keeps it on for up to 2.3 us. The edge bench of signoff/rail_clamp.toml powers the clamp with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply. At every corner the supply current last exceeds 1 mA by 2.27 us (ss_cold) and reads at most 0.006 mA at 8 us (ff_hot), the clamp's leakage (main run, extracted). Through 0.5 ohm the clamp draws up to 0.59 A (ff_cold) in that time, so a stiff supply that powers the IP with a fast edge must allow for it.
 
 ## Crossings
 
@@ -270,26 +291,30 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 
 | cell | row on the block alone | worst, at corner | limit | area |
 |---|---|---|---|---|
-| esd_diodes | drain junctions of DN1 and DP1 | 681 fF, ff_cold | at least 600 fF | 2961 um2 |
-| esd_section | drain junctions of DS1 and DS2 | 98.9 fF, ff_cold | at least 75 fF | 379 um2 |
-| esd_tanks | CT1 and CT2 at 2.44 GHz | 689 fF, ff_cold | 675 to 869 fF | 1474 um2 |
+| esd_diodes | drain junctions of DN1 and DP1 | 674 fF, ff_cold | at least 600 fF | 3002 um2 |
+| esd_section | drain junctions of DS1 and DS2 | 98.8 fF, ff_cold | at least 75 fF | 379 um2 |
+| esd_tanks | CT1 and CT2 at 2.44 GHz, each two halves in series | 682 fF, ff_cold | 675 to 869 fF | 8351 um2 |
 | rail_clamp | VDD with 100 mA stepped in | 1.09 V, ss_cold | at most 2.6 V | 5577 um2 |
 | rail_clamp | clamp current in a 1 us ramp | 0.016 mA, ff_hot | at most 0.05 mA | |
-| rail_clamp | VDD under a 2 kV discharge into the clamp alone | 1.81 V, ss_hot | at most 3.5 V | |
+| rail_clamp | VDD under a 2 kV discharge (1.48 A) into the clamp alone | 2.05 V, ss_hot | at most 3.5 V | |
 | rail_clamp | time on under a 100 mA step | 1148 ns, ff_hot | at least 500 ns | |
-| lna_core | core gain at 2.45 GHz | 19.48 dB, ff_hot | at least 15 dB | 9305 um2 |
+| rail_clamp | last time over 1 mA after a 10 ns power-up edge, four supplies | 2.27 us, ss_cold | at most 5 us | |
+| rail_clamp | supply current 8 us after that edge | 0.006 mA, ff_hot | at most 0.05 mA | |
+| lna_core | core gain at 2.45 GHz | 19.43 dB, ff_hot | at least 15 dB | 24750 um2 |
 | bias_mirror | M1 copy current at code 01 | 6.37 to 7.05 mA | 5 to 8.2 mA | 3004 um2 |
 | enable_ctl | supply current with EN low | 0.006 uA, ff_hot | at most 50 uA | 162 um2 |
-| gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.11 V, ss_cold | at most 1.2 V | 56 um2 |
-| gate_diodes | capacitance at G | 6.9 fF, ss_hot | at most 8 fF | |
+| gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.12 V, ss_cold | at most 1.2 V | 63 um2 |
+| gate_diodes | capacitance at G | 6.4 fF, ss_hot | at most 8 fF | |
 
-These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives.
+These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
+
+CB in lna_core is four 57 um cap_cmim squares and each tank capacitor in esd_tanks two 31.8 um squares, because one MIM device may not exceed 5625 um2 (SG13G2 Layout Rules, MIM, rule MIM.g). signoff's DRC runs the kit's maximal deck beside the default one, and its MIM.g check reads no error on every cell (main run, build/signoff/CELL/drc/extra.log). The middle nodes CBM, CTM1 and CTM2 are labelled, so the 2 kV decks read each half on the extraction. The halves and their 150 kohm rhigh bleeds made lna_core grow from 9305 to 24750 um2 and esd_tanks from 1474 to 8351 um2.
 
 ## Open items and figures out of reach
 
 - signoff's extraction splits M1 and M2 into one-finger devices, and the RF model card counts its gate resistance and charge terms once per device. The split reads NF 2.11 dB at tt against 2.85 dB with the fingers merged. Every configuration therefore simulates lna_core from build/extracted/lna_core_merged.spice (`make extracted`), which signoff checks against the schematic. This stays open in signoff/pending as a tool finding.
 - The first trim step is 9.2 %, under the 10 % that the bias design aimed at. No row of the specification binds it.
 - The model's IIP3 is 5.8 dB under the transistors' at tt, as explained above.
-- No bench yet prints or binds the stress on each MIM capacitor and thin-oxide device under the 2 kV discharge at the top of the standard's window (1.48 A), on either top. It stands in signoff/pending as device_ratings.
+- Under 2 kV the reverse-biased ESD diode's drain reaches 15 to 20 V on the tank top and about 6 V on the wide top, over the thin-oxide MOS's 12 V junction breakdown and 2.0 to 2.7 V BVDSS. The kit's MOS models have neither breakdown nor snapback, so no run shows what the silicon does there (see 2 kV human-body model). It stands in signoff/pending as device_ratings. Every MIM capacitor is held to 15 V by the hbm_mim rows.
 
 All plots in this datasheet except the layout are made by `make plots` (records/plots.py), and each names its run in its footer. The layout picture is made by `make picture`.
