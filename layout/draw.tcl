@@ -36,6 +36,19 @@ proc paint_in_device {name layer x1 y1 x2 y2} {
     load $top
 }
 
+# A five-finger snake rhigh of the schematic's finger length l, w 0.5 um, centred at x y. Each finger is
+# drawn 0.48 um longer, which the extraction then reports as l with b=4. The kit's snake generator runs
+# out of saved boxes before it paints the poly between the last finger and its end contact, so the piece
+# is painted into the resistor's own cell, where its salicide block is generated with it. Returns the end
+# contacts' distance from the centre.
+proc snake_rhigh {name x y length} {
+    set drawn [expr {$length + 0.48}]
+    set end [expr {$drawn / 2.0 + 0.48}]
+    place rhigh $name $x $y [list w 0.5 l $drawn nx 5 snake 1 bar 0 guard 0]
+    paint_in_device $name poly 1.71 [expr {$end - 0.28}] 2.21 $end
+    return $end
+}
+
 # A straight wire of the given width from one point to another on a metal.
 proc wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
@@ -391,18 +404,15 @@ proc draw_esd_tanks {} {
     wire m5 2.0 $kn_x 0 [expr {$kn_x + 3.0}] 0
 
     # RCT1 and RCT2 under the inner halves
-    # Their fingers are drawn 0.48 um longer than the schematic's l and the poly that the generator leaves
-    # out at the last finger is painted in, both as for rail_clamp's R1.
-    set bleed_length 10.48
-    set bleed_end [expr {$bleed_length / 2.0 + 0.48}]
     set bleed_y -25.0
     set middle [expr {$pitch / 2.0}]
     set spread 7.9    ;# resistor centres from the middle
+    set bleeds [list rct1 [expr {$middle - $spread}] rct2 [expr {$middle + $spread}]]
+    foreach {name x} $bleeds {
+        set bleed_end [snake_rhigh $name $x $bleed_y 10.0]
+    }
     set pad_y [expr {$bleed_y - $bleed_end - 2.3}]
-    foreach {name x} [list rct1 [expr {$middle - $spread}] rct2 [expr {$middle + $spread}]] {
-        place rhigh $name $x $bleed_y [list w 0.5 l $bleed_length nx 5 snake 1 bar 0 guard 0]
-        paint_in_device $name poly 1.71 [expr {$bleed_end - 0.28}] 2.21 $bleed_end
-
+    foreach {name x} $bleeds {
         # upper end to the inner half's bottom plate
         set end_x [expr {$x + 1.96}]
         set via_y [expr {-$plate - 1.4}]
@@ -522,16 +532,8 @@ proc draw_rail_clamp {} {
     rect m3 17.0 [expr {$drive_y - 0.15}] 27.3 [expr {$drive_y + 0.15}]
 
     # R1, left of the row
-    # Each finger is drawn 0.48 um longer than the schematic's l, which the extraction then reports
-    # as the schematic's l with b=4.
     set r1_x -6.0
-    set r1_length 6.48
-    set r1_end [expr {$r1_length / 2.0 + 0.48}]    ;# end contact centres from the middle
-    place rhigh r1 $r1_x 0 [list w 0.5 l $r1_length nx 5 snake 1 bar 0 guard 0]
-    # The kit's snake generator runs out of saved boxes before it paints the poly between the last
-    # finger and its end contact. The piece is painted into the resistor's own cell, so that its
-    # salicide block is generated with it.
-    paint_in_device r1 poly 1.71 [expr {$r1_end - 0.28}] 2.21 $r1_end
+    set r1_end [snake_rhigh r1 $r1_x 0 6.0]
     wire m2 0.3 [expr {$r1_x + 1.96}] $r1_end [expr {$r1_x + 1.96}] $vdd_y
     place via r1_vdd [expr {$r1_x + 1.96}] $vdd_y {metalbot metal2 metaltop metal3}
     rect m3 [expr {$r1_x + 1.66}] [expr {$vdd_y - 0.15}] 0 [expr {$vdd_y + 0.15}]
@@ -552,10 +554,7 @@ proc draw_rail_clamp {} {
     # R3, drive to VSS between the capacitors
     set r3_x 29.0
     set r3_y 15.0
-    set r3_length 8.48
-    set r3_end [expr {$r3_length / 2.0 + 0.48}]
-    place rhigh r3 $r3_x $r3_y [list w 0.5 l $r3_length nx 5 snake 1 bar 0 guard 0]
-    paint_in_device r3 poly 1.71 [expr {$r3_end - 0.28}] 2.21 $r3_end
+    set r3_end [snake_rhigh r3 $r3_x $r3_y 8.0]
     wire m2 0.3 [expr {$r3_x - 1.96}] [expr {$r3_y - $r3_end}] [expr {$r3_x - 1.96}] $drive_y
     place via r3_drive [expr {$r3_x - 1.96}] $drive_y {metalbot metal2 metaltop metal3}
     place via r3_vss [expr {$r3_x + 2.2}] [expr {$r3_y + $r3_end}] {metalbot metal2 metaltop metal5}
@@ -739,14 +738,9 @@ proc draw_lna_core {} {
     rect m5 [expr {$cb2_x - 29.1}] [expr {$cb_gap - 0.55}] [expr {$cb2_x + 29.1}] [expr {$cb_gap + 0.55}]
 
     # RCB over CB1A, RFI from its upper end down to CB1A's top plate and CBM from its lower end
-    # Its fingers are drawn 0.48 um longer than the schematic's l and the poly that the generator leaves out
-    # at the last finger is painted in, both as for rail_clamp's R1.
     set rcb_x -30.0
     set rcb_y 37.0
-    set rcb_length 10.48
-    set rcb_end [expr {$rcb_length / 2.0 + 0.48}]
-    place rhigh rcb $rcb_x $rcb_y [list w 0.5 l $rcb_length nx 5 snake 1 bar 0 guard 0]
-    paint_in_device rcb poly 1.71 [expr {$rcb_end - 0.28}] 2.21 $rcb_end
+    set rcb_end [snake_rhigh rcb $rcb_x $rcb_y 10.0]
     set end_x [expr {$rcb_x + 1.96}]
     set stack_y [expr {$rcb_y + $rcb_end + 1.3}]
     wire m2 0.3 $end_x [expr {$rcb_y + $rcb_end}] $end_x $stack_y
