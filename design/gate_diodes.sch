@@ -11,10 +11,11 @@ four instances keep 30 mA near 1.1 V,
 because the model turns each junction
 linear above 1.5 mA. The width only
 adds capacitance at G.} 120 200 0 0 0.2 0.2 {}
-T {4 x 1 um, as DG1. Each drain strip is
-shared by two gates (0.19 um2 a device),
-so both diodes put about 5 fF on G,
-overlap included, and 6.4 fF with wiring.} 440 200 0 0 0.2 0.2 {}
+T {4 x 1 um, as DG1. Each drain holds two
+contact columns for the 2 kV current and
+is shared by two gates (0.36 um2 a device),
+so both diodes put about 6.5 fF on G,
+overlap included, and 7.9 fF with wiring.} 440 200 0 0 0.2 0.2 {}
 T {L is 0.36 um on both, the least channel length that
 the kit's layout rules recommend for I/O devices.} 120 300 0 0 0.2 0.2 {}
 N 220 70 220 40 {lab=G}
@@ -35,9 +36,9 @@ w=1u
 ng=1
 m=4
 as=0.27p
-ad=0.19p
+ad=0.36p
 ps=2.03u
-pd=1.38u
+pd=1.72u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -48,9 +49,9 @@ w=1u
 ng=1
 m=4
 as=0.27p
-ad=0.19p
+ad=0.36p
 ps=2.03u
-pd=1.38u
+pd=1.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

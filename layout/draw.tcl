@@ -81,6 +81,15 @@ proc pin {name layer x y} {
     select clear
 }
 
+# A port label over the whole width of a trunk, so that the parent's wiring can meet it at full width
+proc pin_area {name layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
 # A net name on a metal of the top cell, which the extraction keeps, without a port.
 proc net_label {name layer x y} {
     box_um [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
@@ -168,6 +177,66 @@ proc diode_row {device prefix drain_length x0 y0 {length ""} {units 4}} {
     return [list $drains $sources [expr {$x - $pitch}]]
 }
 
+# Contacts fill a drain between its two strips under one Metal1 plate, with a Via1 array up to Metal2 over
+# them. Contacts and vias keep clear of the strips' own, which Magic cuts on another grid.
+proc drain_array {contact left right bottom top} {
+    rect $contact [expr {$left + 0.36}] $bottom [expr {$right - 0.36}] $top
+    rect m1 [expr {$left - 0.13}] [expr {$bottom - 0.05}] [expr {$right + 0.13}] [expr {$top + 0.05}]
+    via 1 [expr {$left + 0.4}] $bottom [expr {$right - 0.4}] $top
+}
+
+# A wide tap beside a ring's side at ring_y, contacts (psc or nsc) from y1 to y2 under a Via1 array. Its
+# diffusion and Metal1 run on to the ring's row, but its contacts must stop 0.3 um short of ring_y to stay
+# clear of the row's own. The contacts leave a gap from gap1 to gap2 under the trunk's pin, so that no contact
+# reaches the pin without crossing the trunk's whole section.
+proc body_tap {contact left right y1 y2 ring_y gap1 gap2} {
+    if {$contact eq "psc"} {set diffusion psd} else {set diffusion nsd}
+    set bottom [expr {min($y1 - 0.07, $ring_y)}]
+    set top [expr {max($y2 + 0.07, $ring_y)}]
+    rect $diffusion [expr {$left - 0.15}] $bottom [expr {$right + 0.15}] $top
+    rect m1 [expr {$left - 0.08}] $bottom [expr {$right + 0.08}] $top
+    set x1 [expr {$left + 0.22}]
+    set x2 [expr {$right - 0.22}]
+    rect $contact $x1 $y1 $gap1 $y2
+    rect $contact $gap2 $y1 $x2 $y2
+    via 1 $x1 [expr {$y1 + 0.03}] $x2 [expr {$y2 - 0.03}]
+}
+
+# One Metal2 plate over all the drains is the drain's trunk, and a wide tap under the ring's lower side with a
+# Metal2 trunk over it carries the body. Both pins sit across their trunks over the middle source strip, so
+# that each half of the row feeds one side of its pin. The plate's edges stay over the drains, where their
+# fringe lands on the drain itself.
+proc diode_trunks {kind drain_net body_net drains sources y0 ring_right} {
+    if {$kind eq "psub"} {
+        lassign {ndc psc} contact tap
+    } else {
+        lassign {pdc nsc} contact tap
+    }
+    set middle [lindex $sources [expr {[llength $sources] / 2}]]
+    foreach {left right} $drains {
+        drain_array $contact $left $right [expr {$y0 - 1.5}] [expr {$y0 + 1.5}]
+    }
+    set plate_bottom [expr {$y0 - 2.25}]    ;# 4.5 um, half of 1.48 A on each side at 0.34 A per um2
+    set plate_top [expr {$y0 + 2.25}]
+    rect m2 [expr {[lindex $drains 0] - 0.3}] $plate_bottom [expr {[lindex $drains end] + 0.3}] $plate_top
+    pin_area $drain_net m2 [expr {$middle - 0.3}] $plate_bottom [expr {$middle + 0.3}] $plate_top
+
+    set ring_y [expr {$y0 - 4.0}]
+    set tap_top [expr {$ring_y - 0.3}]
+    set tap_bottom [expr {$tap_top - 2.6}]
+    body_tap $tap -1.5 $ring_right $tap_bottom $tap_top $ring_y [expr {$middle - 0.6}] [expr {$middle + 0.6}]
+    if {$kind eq "nwell"} {
+        rect nwell -1.89 [expr {$tap_bottom - 0.46}] [expr {$ring_right + 0.39}] $ring_y
+    }
+    foreach x $sources {
+        wire m1 0.26 $x $y0 $x $ring_y
+    }
+    set trunk_bottom [expr {$tap_bottom - 0.25}]
+    set trunk_top [expr {$tap_top + 0.1}]
+    rect m2 -1.5 $trunk_bottom $ring_right $trunk_top
+    pin_area $body_net m2 [expr {$middle - 0.3}] $trunk_bottom [expr {$middle + 0.3}] $trunk_top
+}
+
 proc draw_esd_diodes {} {
     global diode_finger diode_length
     new_cell esd_diodes
@@ -177,86 +246,103 @@ proc draw_esd_diodes {} {
 
     # DN1 row
     lassign [diode_row sg13_lv_nmos dn1 18.0 0 0] drains sources last    ;# ad 90p over 5 um
-    set right [expr {$last + $edge}]
-    tap_ring psub -1.5 -4.0 [expr {$right + 1.1}] 4.2
-    wire m2 1.0 [lindex $drains 0] 0 [lindex $drains end] 0
-    foreach x $sources {
-        wire m1 0.26 $x 0 $x -4.0
-    }
+    set right [expr {$last + $edge + 1.1}]
+    tap_ring psub -1.5 -4.0 $right 4.2
+    diode_trunks psub KN VSS $drains $sources 0 $right
     wire m1 0.21 -0.1 $gate_y [expr {$last + 0.1}] $gate_y
     via 1 8.9 [expr {$gate_y - 0.1}] 9.1 [expr {$gate_y + 0.1}]
     wire m2 0.6 9.0 5.0 9.0 5.4
     wire m2 0.3 9.0 $gate_y 9.0 5.0
-    pin KN m2 9.0 0
     pin GN m2 9.0 5.2
-    pin VSS m1 -1.5 0
 
-    # DP1 row
-    set y0 14.0
+    # DP1 row, its body tap and trunk between the rows
+    set y0 13.3
     lassign [diode_row sg13_lv_pmos dp1 30.0 0 $y0] drains sources last    ;# ad 150p over 5 um
-    set right [expr {$last + $edge}]
-    tap_ring nwell -1.5 [expr {$y0 - 4.0}] [expr {$right + 1.1}] [expr {$y0 + 4.2}]
-    wire m2 1.0 [lindex $drains 0] $y0 [lindex $drains end] $y0
-    foreach x $sources {
-        wire m1 0.26 $x $y0 $x [expr {$y0 - 4.0}]
-    }
+    set right [expr {$last + $edge + 1.1}]
+    tap_ring nwell -1.5 [expr {$y0 - 4.0}] $right [expr {$y0 + 4.2}]
+    diode_trunks nwell AP VDD $drains $sources $y0 $right
     set gate_y [expr {$y0 + $half + 0.22}]
     wire m1 0.21 -0.1 $gate_y [expr {$last + 0.1}] $gate_y
     via 1 14.9 [expr {$gate_y - 0.1}] 15.1 [expr {$gate_y + 0.1}]
     wire m2 0.3 15.0 $gate_y 15.0 [expr {$y0 + 5.2}]
-    pin AP m2 15.0 $y0
     pin GP m2 15.0 [expr {$y0 + 5.2}]
-    pin VDD m1 -1.5 $y0
 
     write_cell esd_diodes
 }
 
 # GATE_DIODES
-# Each diode is four one-finger devices in one row, sources at both ends and in the middle, so that each drain
-# strip is shared by two gates. The gates and sources go to the row's own ring, the drains to G on Metal2.
+# Each diode is two pairs of one-finger devices in one row, sources at both ends and in the middle. The gates of
+# a pair face each other across a drain of two contact columns, which gives each diode twelve drain contacts for
+# the 60 mA it carries under 2 kV. The gates and sources go to the row's own ring, the drains to G on Metal2, and
+# a Metal1 bar under each ring takes the supply to its pin left of the ring.
 
 set gate_diode_finger 1.0    ;# w of DG1 and DG2
 set gate_diode_length 0.36
-set finger_pitch [expr {$gate_diode_length + 0.38}]    ;# gate to gate across a shared strip
+set gate_diode_drain 0.72    ;# two contact columns between the gates
+set finger_pitch [expr {$gate_diode_length + 0.38}]    ;# gate to gate across a shared source strip
 
 proc gate_diode_row {device prefix y0} {
-    global gate_diode_finger gate_diode_length finger_pitch
-    set common [list w $gate_diode_finger l $gate_diode_length nf 1 m 1 guard 0 botc 0 topc 1 viagate 0]
-    for {set unit 0} {$unit < 4} {incr unit} {
-        # the generator's drain is its left strip
-        if {$unit % 2 == 0} {set vias {viasrc 100 viadrn 0}} else {set vias {viasrc 0 viadrn 100}}
-        place $device ${prefix}_$unit [expr {$unit * $finger_pitch}] $y0 [concat $common $vias]
+    global gate_diode_finger gate_diode_length gate_diode_drain finger_pitch
+    set common [list w $gate_diode_finger l $gate_diode_length nf 1 m 1 guard 0 botc 0 topc 1 viagate 0 \
+        viasrc 0 viadrn 0]
+    if {$device eq "sg13_lv_nmos"} {set diffusion ndiff} else {set diffusion pdiff}
+    set half [expr {$gate_diode_finger / 2.0}]
+    set bottom [expr {$y0 - $half - 0.095}]    ;# the generator lowers the diffusion under a top gate contact
+    set gate_step [expr {$gate_diode_length + $gate_diode_drain}]
+    set edge [expr {$finger_pitch / 2.0 + 0.15}]    ;# gate centre to the generator's diffusion end
+    set drains {}
+    for {set pair 0} {$pair < 2} {incr pair} {
+        set x [expr {$pair * ($gate_step + $finger_pitch)}]
+        set right [expr {$x + $gate_step}]
+        place $device ${prefix}_${pair}a $x $y0 $common
+        place $device ${prefix}_${pair}b $right $y0 $common
+
+        # drain between the gates, one Metal1 plate over both strips
+        rect $diffusion [expr {$x + $edge}] $bottom [expr {$right - $edge}] [expr {$bottom + $gate_diode_finger}]
+        set drain [expr {($x + $right) / 2.0}]
+        rect m1 [expr {$drain - 0.3}] [expr {$y0 - 0.525}] [expr {$drain + 0.3}] [expr {$y0 + 0.335}]
+        # A single Via1 column keeps the Metal2 pad, and with it the capacitance at G, small.
+        via 1 [expr {$drain - 0.1}] [expr {$y0 - 0.45}] [expr {$drain + 0.1}] [expr {$y0 + 0.17}]
+        lappend drains $drain
     }
-    set last [expr {3 * $finger_pitch}]
-    set gate_y [expr {$y0 + $gate_diode_finger / 2.0 + 0.22}]
+    set last $right
+    set gate_y [expr {$y0 + $half + 0.22}]
     wire m1 0.21 -1.5 $gate_y [expr {$last + 0.1}] $gate_y
     set strip [expr {$finger_pitch / 2.0}]
-    foreach x [list [expr {-$strip}] [expr {$finger_pitch * 1.5}] [expr {$last + $strip}]] {
+    foreach x [list [expr {-$strip}] [expr {$last / 2.0}] [expr {$last + $strip}]] {
         wire m1 0.26 $x $y0 $x [expr {$y0 - 2.0}]
     }
-    wire m2 0.3 [expr {$finger_pitch / 2.0}] $y0 [expr {$finger_pitch * 2.5}] $y0
+    wire m2 0.3 [lindex $drains 0] $y0 [lindex $drains 1] $y0
     return $last
 }
 
+# A Metal1 bar under the lower side of a ring at y, with its pin on a stub left of the ring.
+proc supply_bar {name y right} {
+    set bottom [expr {$y - 0.42}]
+    set top [expr {$y + 0.08}]
+    rect m1 -2.6 $bottom [expr {$right + 0.08}] $top
+    pin_area $name m1 -2.6 $bottom -2.1 $top
+}
+
 proc draw_gate_diodes {} {
-    global finger_pitch
     new_cell gate_diodes
 
     # DG1 row
     set last [gate_diode_row sg13_lv_nmos dg1 0]
     tap_ring psub -1.5 -2.0 [expr {$last + 1.5}] 2.0
-    pin VSS m1 -1.5 0
+    supply_bar VSS -2.0 [expr {$last + 1.5}]
 
     # DG2 row
     set y0 6.0
     gate_diode_row sg13_lv_pmos dg2 $y0
     tap_ring nwell -1.5 [expr {$y0 - 2.0}] [expr {$last + 1.5}] [expr {$y0 + 2.0}]
-    pin VDD m1 -1.5 $y0
+    supply_bar VDD [expr {$y0 - 2.0}] [expr {$last + 1.5}]
 
     # G, both drain pairs joined on Metal2
-    set x [expr {$finger_pitch * 1.5}]
-    wire m2 0.3 $x 0 $x $y0
-    pin G m2 $x [expr {$y0 / 2.0}]
+    set x [expr {$last / 2.0}]
+    set middle [expr {$y0 / 2.0}]
+    wire m2 0.4 $x 0 $x $y0
+    pin_area G m2 [expr {$x - 0.2}] [expr {$middle - 0.2}] [expr {$x + 0.2}] [expr {$middle + 0.2}]
 
     write_cell gate_diodes
 }
@@ -265,14 +351,17 @@ proc draw_gate_diodes {} {
 # DS1 in a substrate ring below DS2 in an n-well ring, each one diode_row unit of two fingers around its long
 # drain. Contact columns fill each drain under a Metal1 plate, and a Via1 array takes them up to a Metal2 plate
 # on the side of the drain next to the other row, where one wide Metal2 strap (RF) joins the two plates. A
-# wide tap along the outer side of each ring carries the discharge to its own Metal2 trunk, VSS under DS1 and
-# VDD over DS2. Both gate bars run above their rows and leave to the left on Metal2.
+# wide tap (body_tap) along the outer side of each ring carries the discharge to its own Metal2 trunk, VSS
+# under DS1 and VDD over DS2. Both gate bars run above their rows and leave to the left on Metal2. Each pin
+# lies across its trunk or strap in the middle. Only one diode conducts at a time, and its whole current
+# reaches RF from one side, so the strap alone carries 0.6 A.
 
 set section_length 0.36
 set section_drain_n 11.0    ;# ad 55p over 5 um
 set section_drain_p 16.0    ;# ad 80p over 5 um
 set section_row_p 7.7       ;# DS2's row, DS1's at 0
-set trunk_width 2.4         ;# 0.4 A at 0.34 A per um2 of Metal2
+set trunk_width 2.4         ;# drain plates
+set strap_width 3.6         ;# RF, 0.6 A at 0.34 A per um2 of Metal2
 
 # Contact columns across a drain between its two strips, bottom to top under one Metal1 plate, and a Via1
 # array up to a Metal2 plate of the trunk width from plate_bottom. The contacts and the plate stop about 1 um
@@ -311,7 +400,7 @@ proc gate_bar {name x_via y last left} {
 }
 
 proc draw_esd_section {} {
-    global diode_finger section_length section_drain_n section_drain_p section_row_p trunk_width
+    global diode_finger section_length section_drain_n section_drain_p section_row_p trunk_width strap_width
     new_cell esd_section
     set gate_step [expr {$section_drain_p + $section_length}]
     set left -1.5                                     ;# ring sides
@@ -328,15 +417,18 @@ proc draw_esd_section {} {
     gate_bar GN [expr {$n_x - 0.9}] $bar $last $left
 
     # DS1's ring, tap and VSS trunk
-    set tap_top -3.07
-    tap_ring psub $left [expr {$tap_top - 0.08}] $right 3.2
-    tap_strip psc $left $right [expr {$tap_top - $tap_height}] $tap_top
+    set ring_y -3.15
+    set tap_top [expr {$ring_y - 0.3}]
+    set tap_bottom [expr {$tap_top - $tap_height}]
+    tap_ring psub $left $ring_y $right 3.2
+    body_tap psc $left $right $tap_bottom $tap_top $ring_y [expr {$middle - 0.6}] [expr {$middle + 0.6}]
     foreach x $sources {
-        wire m1 0.26 $x 0 $x [expr {$tap_top + 0.1}]
+        wire m1 0.26 $x 0 $x $ring_y
     }
-    set trunk_top [expr {$tap_top + 0.27}]
-    rect m2 $left [expr {$trunk_top - $trunk_width}] $right $trunk_top
-    pin VSS m2 $middle [expr {$trunk_top - $trunk_width / 2.0}]
+    set trunk_bottom [expr {$tap_bottom - 0.25}]
+    set trunk_top [expr {$tap_top + 0.1}]
+    rect m2 $left $trunk_bottom $right $trunk_top
+    pin_area VSS m2 [expr {$middle - 0.3}] $trunk_bottom [expr {$middle + 0.3}] $trunk_top
 
     # DS2
     lassign [diode_row sg13_lv_pmos ds2 $section_drain_p 0 $p_y $section_length 1] drains sources last
@@ -345,23 +437,25 @@ proc draw_esd_section {} {
 
     # DS2's well, tap and VDD trunk
     set well_bottom 4.5
-    set tap_bottom [expr {$p_y + 3.17}]
+    set ring_y [expr {$p_y + 3.25}]
+    set tap_bottom [expr {$ring_y + 0.3}]
     set tap_top [expr {$tap_bottom + $tap_height}]
-    tap_ring nwell $left $well_bottom $right [expr {$tap_bottom + 0.08}]
-    tap_strip nsc $left $right $tap_bottom $tap_top
-    rect nwell [expr {$left - 0.39}] $tap_bottom [expr {$right + 0.39}] [expr {$tap_top + 0.39}]
+    tap_ring nwell $left $well_bottom $right $ring_y
+    body_tap nsc $left $right $tap_bottom $tap_top $ring_y [expr {$middle - 0.6}] [expr {$middle + 0.6}]
+    rect nwell [expr {$left - 0.39}] $ring_y [expr {$right + 0.39}] [expr {$tap_top + 0.46}]
     foreach x $sources {
         wire m1 0.26 $x $p_y $x $well_bottom
     }
-    set trunk_bottom [expr {$tap_bottom - 0.02}]
-    rect m2 $left $trunk_bottom $right [expr {$trunk_bottom + $trunk_width}]
-    pin VDD m2 $middle [expr {$trunk_bottom + $trunk_width / 2.0}]
+    set trunk_bottom [expr {$tap_bottom - 0.1}]
+    set trunk_top [expr {$tap_top + 0.25}]
+    rect m2 $left $trunk_bottom $right $trunk_top
+    pin_area VDD m2 [expr {$middle - 0.3}] $trunk_bottom [expr {$middle + 0.3}] $trunk_top
 
     # RF strap between the drain plates
-    set strap_x1 [expr {$middle - $trunk_width / 2.0}]
-    set strap_x2 [expr {$middle + $trunk_width / 2.0}]
+    set strap_x1 [expr {$middle - $strap_width / 2.0}]
+    set strap_x2 [expr {$middle + $strap_width / 2.0}]
     rect m2 $strap_x1 1.5 $strap_x2 [expr {$p_y - 1.5}]
-    pin RF m2 $middle [expr {$p_y / 2.0}]
+    pin_area RF m2 $strap_x1 [expr {$p_y / 2.0 - 0.2}] $strap_x2 [expr {$p_y / 2.0 + 0.2}]
     write_cell esd_section
 }
 
@@ -443,12 +537,20 @@ proc draw_esd_tanks {} {
 # The short devices are one row from draw_row at the origin, with R1 on its left and the long M8 and M2 below
 # it. M1 lies right of the row with its rails on Metal3, even source/drain strips to VSS and odd ones to VDD.
 # C1, R3, C2 and R2 stand in a band above the row and M1. The capacitors' Metal5 plates are joined, and one
-# Metal5 strap takes them to M1's VSS rail.
+# Metal5 strap takes them to M1's VSS rail. A TopMetal1 trunk over each rail leads to its pin at the right end.
 
 set clamp_fingers 150
 set clamp_finger 10.0
 set clamp_x 63.6          ;# centre of M1
 set clamp_ring 39.6       ;# half width of M1's substrate ring
+
+# A stack from a Metal3 rail up to the TopMetal1 trunk over it, from x1 to x2. The trunk spans y1 to y2
+# and lies within the rail.
+proc trunk_stack {x1 x2 y1 y2} {
+    via 3 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+    via 4 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+    rect via5 [expr {$x1 + 0.32}] [expr {$y1 + 0.32}] [expr {$x2 - 0.32}] [expr {$y2 - 0.32}]
+}
 
 proc draw_rail_clamp {} {
     global clamp_fingers clamp_finger clamp_x clamp_ring
@@ -592,8 +694,19 @@ proc draw_rail_clamp {} {
     wire m4 0.3 $r2_vss_x [expr {$r2_y + $r2_end}] $r2_vss_x -2.5
     place via r2_rail $r2_vss_x -2.5 {metalbot metal3 metaltop metal4}
 
-    pin VDD m3 $clamp_x 2.5
-    pin VSS m3 $clamp_x -2.5
+    # TopMetal1 trunks
+    # Each rail carries the whole discharge, more than its Metal3 holds, so the trunks take it to pins across
+    # their right ends. The trunks stop 0.32 um short of the rails' inner edges to keep TopMetal1's 1.64 um
+    # space. The stacks leave gaps where R2's Metal4 riser and the capacitors' Metal5 strap cross the VDD rail.
+    set trunk_end [expr {$right + 0.2}]
+    set spans [list 25.6 49.0 51.0 [expr {$r2_vss_x - 0.75}] [expr {$r2_vss_x + 0.75}] [expr {$right - 0.3}]]
+    foreach {net y1 y2} {VDD 0.82 4.5 VSS -4.5 -0.82} {
+        rect m6 25.0 $y1 $trunk_end $y2
+        foreach {x1 x2} $spans {
+            trunk_stack $x1 $x2 $y1 $y2
+        }
+        pin_area $net m6 [expr {$trunk_end - 1.0}] $y1 $trunk_end $y2
+    }
     write_cell rail_clamp
 }
 

@@ -2,7 +2,7 @@
 * and those runs passed 20 minutes. Volts and amperes of the discharge need no more than ngspice's default.
 .option reltol=1e-3
 .control
-save v(rfin) v(vdd) v(vss) v(xdut.gate) v(xdut.src) l.xdut.xlg.lser#branch
+save v(rfin) v(vdd) v(vss) v(xdut.gate) v(xdut.src) l.xdut.xlg.lser#branch l.xhbm.lbody#branch
 save v(xdut.xesd.ap) v(xdut.xesd.kn) l.xdut.xesd.xlt1.lser#branch l.xdut.xesd.xlt2.lser#branch
 tran 0.1n 600n 0 1n uic
 .include ../hbm_figures.inc
@@ -22,5 +22,15 @@ meas tran dn1_peak_a max dn1
 let dp1_ma_per_um = dp1_peak_a * 1000 / 240
 let dn1_ma_per_um = dn1_peak_a * 1000 / 144
 print dp1_ma_per_um dn1_ma_per_um
+
+* TANK CAPACITORS
+* LT is lumped, so CT's share is all the discharge current that esd_tanks' own wiring carries.
+let ct1 = abs(0.76p * deriv(v(rfin) - v(xdut.xesd.ap)))
+let ct2 = abs(0.76p * deriv(v(rfin) - v(xdut.xesd.kn)))
+meas tran ct1_peak_a max ct1
+meas tran ct2_peak_a max ct2
+let ct1_peak_ma = ct1_peak_a * 1000
+let ct2_peak_ma = ct2_peak_a * 1000
+print ct1_peak_ma ct2_peak_ma
 .endc
 .include mim.inc

@@ -45,6 +45,8 @@ compose section_p values first_p_a inner1_p_a inner2_p_a inner3_p_a last_p_a
 compose section_n values first_n_a inner1_n_a inner2_n_a inner3_n_a last_n_a
 let section_p_ma_per_um = vecmax(section_p) * 1000 / 32
 let section_n_ma_per_um = vecmax(section_n) * 1000 / 22
-print section_p_ma_per_um section_n_ma_per_um
+let section_p_a = vecmax(section_p)
+let section_n_a = vecmax(section_n)
+print section_p_ma_per_um section_n_ma_per_um section_p_a section_n_a
 .endc
 .include mim.inc
