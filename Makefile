@@ -43,6 +43,11 @@ build/gds/%.gds: layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl $* < /dev/null
 	@test -s $@ || { echo "no $@ from layout/draw.tcl"; exit 1; }
 
+# current density on every drawn ESD terminal's path at its 2 kV peak (layout/esd_currents.toml, from make hbm)
+.PHONY: esd-paths
+esd-paths: layout
+	$(PYTHON) layout/esd_paths.py
+
 # doc/layout.png is committed, so it is remade only when asked for
 .PHONY: picture
 picture: $(DRAWN:%=build/gds/%.gds)

@@ -92,7 +92,8 @@ Run the tests:
 | target | what it does | in CI |
 |---|---|---|
 | `make signoff` | `signoff run` on every configuration in signoff/: the whole circuit of each top at all corners with its mismatch samples, the planted faults, and each drawn cell | yes, through `.ci/run` |
-| `make hbm` | every 2 kV mode of the tank top and PS and ND of the wide top at every corner, writes doc/hbm.rst | no (the modes and corners of the 2 kV rows are in `make signoff`) |
+| `make hbm` | every 2 kV mode of the tank top and PS and ND of the wide top at every corner, writes doc/hbm.rst and each drawn ESD terminal's peak current to layout/esd_currents.toml | no (the modes and corners of the 2 kV rows are in `make signoff`) |
+| `make esd-paths` | reads every drawn ESD terminal's path from its pin in the GDS and prints contacts, via cuts and the least metal cross-section at that current | yes, through `make test` |
 | `make crossings` | the whole circuit's benches on both tops and each cell's bench at three crossings of the ranges, writes doc/crossings.rst | no |
 | `make two-tone` | the transistor two-tone at tt beside the model's IIP3, writes doc/two-tone.rst | no |
 | `make conv-reference` | the rf bench of the whole IP with each of the three ESD networks (LCD, distributed, conventional), writes doc/conv-reference.rst | no |
@@ -114,7 +115,7 @@ The specification names OpenVAF. The machine's `openvaf` is the OpenVAF-reloaded
 |---|---|
 | design/ | leaf cells as xschem schematics and symbols, SPICE parents (ind_q10, esd_lcd, esd_dist, esd_conv, and the tops lerret_tank and lerret_wide) |
 | model/ | the behavioural model in Verilog-A |
-| layout/ | draw.tcl, the Magic script that draws the eight leaf cells, the RF finger merge and the picture script |
+| layout/ | draw.tcl, the Magic script that draws the eight leaf cells, the RF finger merge, the ESD current-path reader esd_paths.py with its currents and the picture script |
 | benches/ | ngspice decks, with each whole-circuit bench as a body (BENCH.inc) and a short deck for each top in tank/ and wide/, the post scripts that turn their output into figures, and the model bench |
 | records/ | scripts of the runs recorded for the datasheet (make plots, crossings, conv-reference, two-tone, hbm, touchstone) and their shared helpers in recorded.py |
 | rfmeas/ | Python measurement code on scikit-rf: S-parameters, gain, noise figure, mu, tone amplitude, two-tone intercept, compression, the model fit, noise shares, settling, the human-body-model discharge waveform, Touchstone files |
