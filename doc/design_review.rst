@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model. R17 to R24 come from a third review, made when every row of the specification was met on the extracted layouts, which read the plan for the 2 kV human-body model and the distributed-diode variant against a scratch 2 kV run of the extracted IP at tt. R25 to R31 come from reading the 2 kV runs against the kit's own ratings (SG13G2 Process Specification, MIM Capacitor, NMOS and PMOS; SG13G2 Layout Rules, MIM and ESD Protection Devices), with scratch 2 kV runs that printed each MIM's voltage, and from a fourth review of the repairs by hand calculation.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each finding, its fix and what covers it now. Figures in the failing cases are the review's hand calculations, made before any circuit existed. Figures of runs name their run and say schematic. R11 to R16 come from a second review at the first landing, which read the first cut's netlists and waveforms and reran its RF path on the kit's RF transistor model. R17 to R24 come from a third review, made when every row of the specification was met on the extracted layouts, which read the plan for the 2 kV human-body model and the distributed-diode variant against a scratch 2 kV run of the extracted IP at tt. R25 to R31 come from reading the 2 kV runs against the kit's own ratings (SG13G2 Process Specification, MIM Capacitor, NMOS and PMOS; SG13G2 Layout Rules, MIM and ESD Protection Devices), with scratch 2 kV runs that printed each MIM's voltage, and from a fourth review of the repairs by hand calculation. R32 comes from reading layout/draw.tcl and measuring the drawn esd_diodes and the kit's 2 kV pad diode with KLayout.
 
 .. list-table::
    :header-rows: 1
@@ -170,5 +170,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - The recording scripts moved to records/ in one step, with their helpers in records/recorded.py, and conv_reference.py uses its layout_source.
      - ``make hbm``, ``make crossings``, ``make conv-reference``, ``make two-tone``, ``make touchstone`` and ``make plots`` rerun on commit b270c92 after the move.
+   * - R32
+     - The extraction holds capacitance only, so no run saw the metal that carries the discharge. In esd_diodes each diode's body current reached its pin through the tap ring's Metal1, 0.16 to 0.26 um wide, and each drain through a 1 um Metal2 bus with 112 contacts. Every pin was a 0.1 um label. At 1.48 A the path read 7.5 to 11 A per um2 of metal and 13 mA per contact, against 0.33 A/um2 and 5.8 mA in the kit's 2 kV pad diode. esd_section (3.1 A/um2), gate_diodes (10 mA per drain contact) and the rail clamp's Metal3 rails (0.38 A/um2 with a pin across the rail) were over too.
+     - high
+     - Every drawn ESD terminal is held at its 2 kV peak to the kit diode: 0.36 A/um2 of metal, 5.8 mA per contact, 18.5 mA per Via1 to Via4 cut. esd_diodes and esd_section have contact and Via1 arrays over their drains and wide body taps with Metal2 trunks, gate_diodes has two contact columns per drain, and the rail clamp has TopMetal1 trunks over its rails. Every pin lies across its trunk (doc/notes/esd-current-path.rst).
+     - tests/test_esd_paths.py runs layout/esd_paths.py on the built GDS against each terminal's current from ``make hbm`` and fails over a limit, and fails a test-drawn 1 um bus. Every terminal is within the limits on commit 49c8050, 0.333 A/um2 at worst. The esd_diodes, esd_section, gate_diodes and rail_clamp configurations and the diode_cap, esd_loss, NF and S11 rows on both tops in the main run.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.

@@ -104,25 +104,27 @@ def test_contacts_on_poly_do_not_count(tmp_path):
     assert figures["contacts"] == 380
 
 
+def run_drain(folder, bus_width, amperes):
+    draw_drain(folder / "drain.gds", bus_width)
+    return run("--gds", folder, "--currents", currents(folder, f"[drain]\nAP = {{amperes = {amperes}}}\n"))
+
+
 def test_wide_bus_is_within_the_limits(tmp_path):
-    draw_drain(tmp_path / "drain.gds", 9.0)
-    result = run("--gds", tmp_path, "--currents", currents(tmp_path, "[drain]\nAP = {amperes = 1.48}\n"))
+    result = run_drain(tmp_path, 9.0, 1.48)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "4.410 um2 (Metal2 9.00 um), 0.336 A/um2" in result.stdout
     assert "ESD PATHS WITHIN THE LIMITS" in result.stdout
 
 
 def test_narrow_bus_fails(tmp_path):
-    draw_drain(tmp_path / "drain.gds", 1.0)
-    result = run("--gds", tmp_path, "--currents", currents(tmp_path, "[drain]\nAP = {amperes = 1.48}\n"))
+    result = run_drain(tmp_path, 1.0, 1.48)
     assert result.returncode == 1, result.stdout + result.stderr
     assert "over: 3.020 A/um2 of metal" in result.stdout
     assert "ESD PATHS OVER A LIMIT" in result.stdout
 
 
 def test_too_few_contacts_fail(tmp_path):
-    draw_drain(tmp_path / "drain.gds", 9.0)
-    result = run("--gds", tmp_path, "--currents", currents(tmp_path, "[drain]\nAP = {amperes = 2.4}\n"))
+    result = run_drain(tmp_path, 9.0, 2.4)
     assert result.returncode == 1
     assert "6.00 mA per contact" in result.stdout
 

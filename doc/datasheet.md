@@ -129,17 +129,17 @@ M1's gate follows the pad through CB during the edge until DG2, the secondary di
 
 The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge a 2 kV human-body-model source into the unpowered part in five modes: 100 pF through 1.5 kohm and 7.5 uH, with 1 pF at the pin (benches/hbm_source.spice). A tester may deliver anywhere in the standard's 1.20 to 1.48 A window for 2 kV, so every 2 kV deck charges the network to 2425 V, which gives 1.48 A peak into a short with 8.6 ns of rise and 150 ns of decay. tests/test_hbm.py holds that setting and the 2000 V one (1.22 A) to the standard's waveform. Unused pins float through 1 Gohm and every node starts at 0 V.
 
-Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. They add 6.4 fF at the gate (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.48 A with VDD at 2.05 V at worst because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
+Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. Each diode's drains hold two contact columns for the discharge, and together they add 7.9 fF at the gate at ss_hot (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.48 A with VDD at 2.05 V at worst because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
 
-The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit b270c92, extracted), worst of the five corners:
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit 69a9077, extracted), worst of the five corners:
 
 | mode | M1 gate to source | VDD to VSS | VDD to VSS at 300 ns | pad | largest MIM | largest current per um |
 |---|---|---|---|---|---|---|
-| PS, pad positive to VSS | 2.84 V, ss_hot | 1.99 V, ss_hot | 0.90 V, ss_cold | 19.7 V, ss_hot | 8.67 V, ff_hot | 10.4 mA/um, DG1 or DG2, ss_cold |
+| PS, pad positive to VSS | 2.82 V, ss_hot | 1.99 V, ss_hot | 0.90 V, ss_cold | 19.7 V, ss_hot | 8.68 V, ff_hot | 8.4 mA/um, DG1 or DG2, ss_cold |
 | NS, pad negative to VSS | 1.47 V, ss_cold | 1.04 V, ss_cold | 0.66 V, ff_cold | 18.2 V, ss_hot | 8.86 V, ff_hot | 10.2 mA/um, DN1, ss_cold |
-| PD, pad positive to VDD | 0.91 V, ff_hot | 0.85 V, ss_cold | 0.36 V, ff_cold | 18.0 V, ss_hot | 8.67 V, ff_hot | 9.5 mA/um, DG1 or DG2, ss_cold |
-| ND, pad negative to VDD | 2.54 V, ss_hot | 2.03 V, ss_hot | 0.90 V, ss_cold | 20.2 V, ss_hot | 8.86 V, ff_hot | 10.6 mA/um, DG1 or DG2, ss_cold |
-| rail, VDD positive to VSS | 0.48 V, ss_cold | 2.05 V, ss_hot | 0.90 V, ss_cold | 0.46 V, ss_cold | 2.05 V, ss_hot | 0.4 mA/um, DG1 or DG2, ss_cold |
+| PD, pad positive to VDD | 0.88 V, ff_hot | 0.85 V, ss_cold | 0.36 V, ff_cold | 18.0 V, ss_hot | 8.67 V, ff_hot | 7.7 mA/um, DG1 or DG2, ss_cold |
+| ND, pad negative to VDD | 2.52 V, ss_hot | 2.03 V, ss_hot | 0.90 V, ss_cold | 20.2 V, ss_hot | 8.86 V, ff_hot | 10.2 mA/um, DN1, ss_cold |
+| rail, VDD positive to VSS | 0.48 V, ss_cold | 2.05 V, ss_hot | 0.90 V, ss_cold | 0.47 V, ss_cold | 2.05 V, ss_hot | 0.4 mA/um, DG1 or DG2, ss_cold |
 | row | at most 4.5 V | at most 4.5 V | | printed only | at most 15 V | at most 23 mA/um |
 
 The kit's MIM capacitor breaks down at 15 V minimum and 23 V typical (SG13G2 Process Specification, MIM Capacitor). CB and each tank capacitor are two cap_cmim halves in series for this reason (doc/notes/mim-stress.rst). CB's halves carry up to 8.86 V and the tank capacitors' halves up to 7.37 V, both in a negative mode at ff_hot, so the largest MIM stress leaves 6.1 V to the minimum breakdown. CEX follows M1's gate to source, and the other MIM capacitors (CCAS, CNB and the clamp's C1 and C2) stay under 2.1 V. doc/hbm.rst tables every MIM in every mode.
@@ -148,7 +148,7 @@ The pad and the ESD diodes' drains are printed, not bound, because of two limits
 - The MOS junction current is linearised above IMAX (1.54 mA for sg13_lv_nmos, 1.66 mA for sg13_lv_pmos), so each device instance adds about 16 ohm at ESD currents whatever its size. The ESD diodes' drop, and with LT's 9.7 ohm the pad's 16 to 20 V, follows their instance count and not the silicon.
 - No MOS model here has junction breakdown or snapback. The reverse-biased diode's drain reaches the pad's voltage less LT's drop: DN1 at 15.2 to 19.2 V to its gate in PS and PD, DP1 at 16.7 to 20.1 V in NS and ND.
 
-Against the kit's ratings these are far out of range. The thin-oxide sg13_lv MOS is rated for a BVDSS of 2.0 to 2.7 V (NMOS) and -2.2 to -2.9 V (PMOS) at 0.13 um, a junction breakdown of 12 V (N+ to p-well and P+ to n-well) and a 2.45 nm gate oxide (SG13G2 Process Specification, NMOS and PMOS). The pad and gate diodes are drawn at 0.36 um, the length that the layout rules recommend for I/O devices (SG13G2 Layout Rules, ESD Protection Devices, doc/notes/esd-diode-length.rst). On silicon the reverse-biased device would break down or snap back long before its drain reached 15 V, and would then carry part of the discharge and hold the pad lower. The model shows neither, so the pad and MIM figures here are pessimistic, but no run shows whether that device survives its own breakdown current, or what its 2.45 nm drain-to-gate overlap sees before it does. M1's gate to source reaches 2.84 V at worst for a few tens of ns, more than twice the 1.2 V supply that the thin oxide works at. No pulse rating of the oxide is applied here, and the 4.5 V row comes from the specification's pad limit. signoff/pending keeps the device ratings open for these reasons.
+Against the kit's ratings these are far out of range. The thin-oxide sg13_lv MOS is rated for a BVDSS of 2.0 to 2.7 V (NMOS) and -2.2 to -2.9 V (PMOS) at 0.13 um, a junction breakdown of 12 V (N+ to p-well and P+ to n-well) and a 2.45 nm gate oxide (SG13G2 Process Specification, NMOS and PMOS). The pad and gate diodes are drawn at 0.36 um, the length that the layout rules recommend for I/O devices (SG13G2 Layout Rules, ESD Protection Devices, doc/notes/esd-diode-length.rst). On silicon the reverse-biased device would break down or snap back long before its drain reached 15 V, and would then carry part of the discharge and hold the pad lower. The model shows neither, so the pad and MIM figures here are pessimistic, but no run shows whether that device survives its own breakdown current, or what its 2.45 nm drain-to-gate overlap sees before it does. M1's gate to source reaches 2.82 V at worst for a few tens of ns, more than twice the 1.2 V supply that the thin oxide works at. No pulse rating of the oxide is applied here, and the 4.5 V row comes from the specification's pad limit. signoff/pending keeps the device ratings open for these reasons.
 
 Each diode's current is read through its tank inductor, with its CT's share added at CT's typical 0.76 pF, and the secondary diodes' through Lg, which also charges M1's gate and Cex. The 2 kV runs use ngspice's default reltol of 1e-3, because the RF benches' 1e-4 held some corners past 20 minutes (doc/notes/hbm-run-time.rst).
 
@@ -227,12 +227,12 @@ Every figure is from the main run, extracted, except IIP3 and the model's agreem
 
 ### 2 kV human-body model
 
-The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit b270c92, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
+The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit 69a9077, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
 
 | mode | M1 gate to source | VDD to VSS | pad | largest MIM | worst section, per um | pad's half section | DG1 or DG2 |
 |---|---|---|---|---|---|---|---|
-| PS, pad positive to VSS | 2.69 V, ss_hot | 2.05 V, ss_hot | 5.98 V, ss_hot | 2.69 V, ss_hot | 16.8 mA/um in DS2, ss_cold and ff_cold | 0.54 A, ss_cold and ff_cold | 2.71 mA/um, ss_cold |
-| ND, pad negative to VDD | 1.11 V, ss_cold | 2.05 V, ss_hot | 5.92 V, ss_hot | 2.05 V, ss_hot | 18.3 mA/um in DS1, ff_cold | 0.40 A, ss_cold and ff_cold | 1.13 mA/um, ss_cold |
+| PS, pad positive to VSS | 2.68 V, ss_hot | 2.05 V, ss_hot | 5.98 V, ss_hot | 2.68 V, ss_hot | 16.8 mA/um in DS2, ss_cold and ff_cold | 0.54 A, ss_cold and ff_cold | 2.18 mA/um, ss_cold |
+| ND, pad negative to VDD | 1.10 V, ss_cold | 2.05 V, ss_hot | 5.92 V, ss_hot | 2.05 V, ss_hot | 18.3 mA/um in DS1, ff_cold | 0.40 A, ss_cold and ff_cold | 0.91 mA/um, ss_cold |
 | row | at most 4.5 V | at most 4.5 V | printed only | at most 15 V | at most 23 mA/um | printed only | at most 23 mA/um |
 
 Each node's section current is what its line inductors do not pass on, read per um of the schematic's drain perimeter (DS1 22 um, DS2 32 um). The pad stays near 6 V, where the tank top's reaches 16 to 20 V, because the line's inductors drop under 1 ohm each. For the same reason CB's halves carry at most 1.22 V, and the largest MIM stress is CEX, which follows M1's gate, or the clamp's C2. The same model limits apply as on the tank top:
@@ -309,6 +309,31 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
 
 CB in lna_core is four 57 um cap_cmim squares and each tank capacitor in esd_tanks two 31.8 um squares, because one MIM device may not exceed 5625 um2 (SG13G2 Layout Rules, MIM, rule MIM.g). signoff's DRC runs the kit's maximal deck beside the default one, and its MIM.g check reads no error on every cell (main run, build/signoff/CELL/drc/extra.log). The middle nodes CBM, CTM1 and CTM2 are labelled, so the 2 kV decks read each half on the extraction. The halves and their 150 kohm rhigh bleeds made lna_core grow from 9305 to 24750 um2 and esd_tanks from 1474 to 8351 um2.
+
+### ESD current paths
+
+The extraction holds capacitance only, so no sign-off run sees the metal that carries a discharge. We hold every drawn ESD terminal, at its peak current under 2 kV, to the kit's own 2 kV pad diode (diodevdd_2kv in the kit's sg13g2_pr library), which carries 1.33 A on a 7.6 um Metal2 plate of 0.49 um with 231 anode contacts and 72 Via1. That gives at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per cut of Via1 to Via4, for a pulse of about 100 ns. The kit's own current-density table (SG13G2 Process Specification, Maximum Current Densities) is for DC life and is not applied to the pulse.
+
+layout/esd_paths.py reads each cell's GDS with KLayout and follows each terminal's net from its pin box through Metal1 to TopMetal2, the vias and the contacts. It counts the contacts that land on diffusion, and for each via level it finds the least number of cuts that every path from those contacts to the pin crosses. It also finds the least metal cross-section that parts every contact from the pin box, with strapped layers counted together. The thicknesses are the typical ones of the kit's parasitics/itf/sg13g2_typ.itf (Metal1 0.42 um, Metal2 to Metal5 0.49 um, TopMetal1 2.0 um, TopMetal2 3.0 um). The Process Specification's Layer Thickness Values table could not be read on this machine, because its PDF text does not extract here. Each terminal's current is the worst over every mode and corner of `make hbm` on commit 69a9077 (layout/esd_currents.toml, generated by that run). tests/test_esd_paths.py runs the script on the built GDS in CI and fails on any terminal over a limit. It also fails a test-drawn drain with a 1 um bus.
+
+| terminal | peak current, from | contacts | via cuts on every path | least metal cross-section | pin box | parent's wiring at least |
+|---|---|---|---|---|---|---|
+| esd_diodes AP | 1.453 A, DP1, PD ss_cold | 2672, 0.54 mA each | Via1 1536, 0.9 mA each | 4.41 um2 of Metal2, 0.330 A/um2 | 0.6 x 4.5 um, Metal2 | Metal2 8.24 um or TopMetal1 2.02 um |
+| esd_diodes VDD | 1.453 A, DP1, PD ss_cold | 3296, 0.44 mA | Via1 1315, 1.1 mA | 5.33 um2 of Metal1 and Metal2, 0.273 A/um2 | 0.6 x 2.95 um, Metal2 | Metal2 8.24 um or TopMetal1 2.02 um |
+| esd_diodes KN | 1.468 A, DN1, NS ss_cold | 1616, 0.91 mA | Via1 936, 1.6 mA | 4.41 um2 of Metal2, 0.333 A/um2 | 0.6 x 4.5 um, Metal2 | Metal2 8.32 um or TopMetal1 2.04 um |
+| esd_diodes VSS | 1.468 A, DN1, NS ss_cold | 2074, 0.71 mA | Via1 815, 1.8 mA | 5.33 um2 of Metal1 and Metal2, 0.276 A/um2 | 0.6 x 2.95 um, Metal2 | Metal2 8.32 um or TopMetal1 2.04 um |
+| esd_section RF | 0.538 A, DS2, wide PS ff_cold | 286, 1.88 mA | Via1 260, 2.1 mA | 3.53 um2 of Metal2, 0.152 A/um2 | 3.6 x 0.4 um, Metal2 | Metal2 3.05 um or TopMetal1 0.75 um |
+| esd_section VDD | 0.538 A, DS2, wide PS ff_cold | 426, 1.26 mA | Via1 120, 4.5 mA | 3.65 um2 of Metal1 and Metal2, 0.147 A/um2 | 0.6 x 1.95 um, Metal2 | Metal2 3.05 um or TopMetal1 0.75 um |
+| esd_section VSS | 0.403 A, DS1, wide ND ff_cold | 424, 0.95 mA | Via1 120, 3.4 mA | 3.65 um2 of Metal1 and Metal2, 0.111 A/um2 | 0.6 x 1.95 um, Metal2 | Metal2 2.29 um or TopMetal1 0.56 um |
+| gate_diodes G | 58.9 mA, Lg, ND ss_cold | 24, 2.45 mA | Via1 8, 7.4 mA | 0.392 um2 of Metal2, 0.150 A/um2 | 0.4 x 0.4 um, Metal2 | Metal2 0.33 um |
+| gate_diodes VDD, VSS | 58.9 mA, Lg, ND ss_cold | 63, 0.93 mA | none | 0.210 um2 of Metal1, 0.280 A/um2 | 0.5 x 0.5 um, Metal1 | Metal1 0.39 um |
+| rail_clamp VDD | 1.480 A, the discharge, rail ff_cold | 2381, 0.62 mA | Via1 1872, Via2 683, Via3 and Via4 1232, TopVia1 255 | 7.36 um2 of TopMetal1, 0.201 A/um2 | 1.0 x 3.68 um, TopMetal1 | TopMetal1 2.06 um |
+| rail_clamp VSS | 1.480 A, the discharge, rail ff_cold | 2889, 0.51 mA | Via1 1830, Via2 689, Via3 and Via4 1232, TopVia1 255 | 7.36 um2 of TopMetal1, 0.201 A/um2 | 1.0 x 3.68 um, TopMetal1 | TopMetal1 2.06 um |
+| limit | | at most 5.8 mA | at most 18.5 mA | at most 0.36 A/um2 | | |
+
+The figures are from `make esd-paths` on commit 49c8050. The script shares each terminal's current evenly over its contacts and puts the whole current through the least cross-section. A DC operating point of DN1 and DP1 at tt (scratch deck) passes 5 % of DN1's current and 2 % of DP1's through their sources, so the body taps carry nearly all of it and the share over the taps is fair. Some terminals serve two devices of which one conducts at a time. DG1 or DG2 alone has 12 drain contacts, 4 Via1 and 0.196 um2 of Metal2 on G (4.9 mA, 14.7 mA and 0.30 A/um2 at 58.9 mA). On RF, DS1 alone has 118 contacts and 105 Via1 (3.4 mA and 3.8 mA at 0.403 A), DS2 alone 168 contacts and 155 Via1 (3.2 mA and 3.5 mA at 0.538 A), and each reaches the pin through 1.76 um2 of the strap (0.31 A/um2 at 0.538 A). These one-device figures come from scratch copies of the GDS on commit 49c8050 with the other row's contacts removed, read by the same script.
+
+The parent's wiring must carry the same current to each pin. The last column gives the least width on the pin's layer and on TopMetal1 at 0.36 A/um2, and a via stack down to a pin needs as many cuts per level as the table's least, at 18.5 mA each (80 for 1.48 A). The tank inductors LT1 and LT2 and the wide top's line inductors are lumped models and are not drawn, so their wiring, which carries DP1's and DN1's whole current, belongs to the parent. esd_tanks' own wiring carries only CT's share, at most 12.7 mA for CT1 and 14.8 mA for CT2 (doc/hbm.rst), on 2 um of Metal5. The cells' layout figures are read at the typical thickness, and no electromigration or thermal model of a pulse is applied beyond the kit diode's rating. doc/notes/esd-current-path.rst gives the failing case and the fix.
 
 ## Open items and figures out of reach
 
