@@ -80,4 +80,4 @@ The figures above are for devices of 1 um by 0.13 um. DG1 and DG2 now have the 0
 Drain contacts for 2 kV
 -----------------------
 
-Under 2 kV at 1.48 A the gate current through Lg reaches 58.9 mA (ND at ss_cold, ``make hbm`` on commit 69a9077). With shared drain strips each diode had two strips of three contacts, 10 mA per contact against the 5.8 mA of the kit's 2 kV pad diode, and G's 0.3 um Metal2 read 0.41 A/um2 against 0.36 (doc/notes/esd-current-path.rst). Each diode is now two pairs of devices whose gates face each other across a 0.72 um drain of two contact columns, twelve drain contacts a diode, under one Metal1 plate with a column of Via1. G's riser is 0.4 um wide, and a 0.5 um Metal1 bar under each ring carries the supply to its pin. The drain is 0.36 um2 and 1.72 um of perimeter a device, which the schematic's ad and pd now say. `signoff run signoff/gate_diodes.toml` on commit 69a9077 reads the drops at most 1.103 V (DG1) and 1.090 V (DG2) at ss_cold, and the capacitance at G 7.88 fF at ss_hot, against 6.42 fF before. That leaves 0.12 fF to the row's 8 fF. Of the 1.46 fF added, 0.21 fF is wiring and the rest the larger drains. We kept one Via1 column per drain because a second one widened the Metal2 pad and added about 0.18 fF.
+Under 2 kV at 1.48 A the gate current through Lg reaches 58.9 mA (ND at ss_cold, ``make hbm`` on commit 69a9077). With shared drain strips each diode had two strips of three contacts, 10 mA per contact against the 5.8 mA of the kit's 2 kV pad diode, and G's 0.3 um Metal2 read 0.41 A/um2 against 0.36 (doc/notes/esd-current-path.rst). Each diode is now two pairs of devices whose gates face each other across a 0.72 um drain of two contact columns, twelve drain contacts a diode, under one Metal1 plate with a column of Via1. G's riser is 0.4 um wide, and a 0.5 um Metal1 bar under each ring carries the supply to its pin. The drain is 0.36 um2 and 1.72 um of perimeter a device, which the schematic's ad and pd now say. The CI run on commit 49c8050 (`signoff run signoff/gate_diodes.toml`, extracted) reads the drops at most 1.103 V (DG1) and 1.090 V (DG2) at ss_cold, and the capacitance at G 7.88 fF at ss_hot, against 6.42 fF before. That leaves 0.12 fF to the row's 8 fF. Of the 1.46 fF added, 0.21 fF is wiring and the rest the larger drains. We kept one Via1 column per drain because a second one widened the Metal2 pad and added about 0.18 fF.

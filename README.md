@@ -36,21 +36,21 @@ The wide top replaces everything left of CB:
 
 ## Results
 
-Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit b270c92, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 15 minutes on 8 cores (214 bench runs, 2839 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
+Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit 49c8050, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 12 minutes on 8 cores (214 bench runs, 2709 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
 
 | row of the specification | bench | tank, tt | tank, worst | wide, tt | wide, worst | limit |
 |---|---|---|---|---|---|---|
 | gain against the available voltage, worst of 2.40 to 2.48 GHz | rf | 19.41 dB | 18.63 dB, ff_hot | 19.43 dB | 18.73 dB, ff_hot | at least 14 dB |
 | noise figure at the pad, worst of band | rf | 2.95 dB | 3.54 dB, ff_hot | 2.82 dB | 3.36 dB, ss_hot | at most 4.0 dB (stretch 3.0 dB at tt) |
-| S11, worst of band | rf | -15.1 dB | -14.5 dB, ff_cold | -20.4 dB | -16.9 dB, ff_cold | at most -8 dB |
-| gain over 16 mismatch samples | rf | 19.04 to 19.75 dB | 19.04 dB, sample 11 | 19.23 to 19.78 dB | 19.23 dB, sample 8 | at least 14 dB |
-| least mu, 0.1 to 10 GHz | stability | 1.48 | 1.44, ss_cold | 1.60 | 1.56, ss_cold | at least 1.0 |
+| S11, worst of band | rf | -15.2 dB | -14.6 dB, ff_cold | -20.5 dB | -17.1 dB, ff_cold | at most -8 dB |
+| gain over 16 mismatch samples | rf | 19.04 to 19.75 dB | 19.04 dB, sample 11 | 19.22 to 19.78 dB | 19.22 dB, sample 8 | at least 14 dB |
+| least mu, 0.1 to 10 GHz | stability | 1.48 | 1.45, ss_cold | 1.60 | 1.56, ss_cold | at least 1.0 |
 | ESD network loss, worst of band | esd | 0.35 dB | 0.46 dB, ff_hot | 0.33 dB | 0.34 dB, ss_hot | at most 1.0 dB |
-| ESD diode junctions, all together | esd | 763 fF | 674 fF, ff_cold | 893 fF | 791 fF, ff_cold | at least 600 fF |
-| pad peak under the 8 V zap | zap | 3.07 V | 3.14 V, ss_cold | 1.88 V | 1.94 V, ss_cold | at most 4.5 V |
+| ESD diode junctions, all together | esd | 771 fF | 682 fF, ff_cold | 892 fF | 790 fF, ff_cold | at least 600 fF |
+| pad peak under the 8 V zap | zap | 3.07 V | 3.14 V, ss_cold | 1.88 V | 1.95 V, ss_cold | at most 4.5 V |
 | supply power, enabled | power | 8.14 mW | 9.02 mW, mismatch sample 11 | 8.14 mW | 8.80 mW, mismatch sample 16 | at most 10 mW at tt |
-| tone gain from power-up and enable, -40 dBm | function | 19.05 dB | 18.39 dB, ff_hot | 19.01 dB | 18.43 dB, ff_hot | at least 14 dB |
-| IIP3, model | model | -3.38 dBm | | -3.46 dBm | | at least -12 dBm at tt |
+| tone gain from power-up and enable, -40 dBm | function | 19.04 dB | 18.38 dB, ff_hot | 19.00 dB | 18.42 dB, ff_hot | at least 14 dB |
+| IIP3, model | model | -3.37 dBm | | -3.46 dBm | | at least -12 dBm at tt |
 | model gain against the transistors' at 2.45 GHz | model | 0.023 dB | 0.025 dB, ss_hot | 0.029 dB | 0.033 dB, ff_hot | at most 0.5 dB |
 
 On the wide top the esd rows read the distributed line between 50 ohm ports, and the junction row counts the drain junctions of all eight sections. Its own rows hold the line alone from 0.1 to 10 GHz: the loss is at most 0.42 dB (ss_hot, limit 1.0 dB) and S11 at most -21.1 dB (ff_cold, limit -10 dB).
@@ -59,16 +59,18 @@ Beyond the specification, the project holds a 2 kV human-body-model discharge (1
 
 | own row, 2 kV at 1.48 A | tank, worst of five modes | wide, worst of PS and ND at tt | limit |
 |---|---|---|---|
-| M1's gate to source | 2.84 V, PS at ss_hot | 2.28 V, PS | at most 4.5 V |
+| M1's gate to source | 2.82 V, PS at ss_hot | 2.27 V, PS | at most 4.5 V |
 | VDD to VSS | 2.03 V, ND at ss_hot | 1.69 V, PS and ND | at most 4.5 V |
-| peak current per um of drain perimeter, ESD and secondary diodes | 10.6 mA/um, DG1 or DG2 in ND at ss_cold | 16.7 mA/um, DS1 of the worst section in ND | at most 23 mA/um |
-| largest peak across any MIM capacitor | 8.86 V, ND at ff_hot | 2.28 V, PS | at most 15 V |
+| peak current per um of drain perimeter, ESD and secondary diodes | 10.2 mA/um, DN1 in NS at tt and in ND at ss_cold | 16.7 mA/um, DS1 of the worst section in ND | at most 23 mA/um |
+| largest peak across any MIM capacitor | 8.86 V, ND at ff_hot | 2.27 V, PS | at most 15 V |
 
-The pad reaches 16.2 to 20.2 V in the four pad modes on the tank top and 5.4 V on the wide top at tt. It is printed but not bound, because the kit's junctions have no breakdown or snapback and turn linear above IMAX. The reverse-biased ESD diode's drain therefore reads far over the thin-oxide device's ratings, which no run can judge, and signoff/pending keeps that open (see the datasheet).
+The pad reaches 17.5 to 20.2 V in the four pad modes on the tank top and 5.4 V on the wide top at tt. It is printed but not bound, because the kit's junctions have no breakdown or snapback and turn linear above IMAX. The reverse-biased ESD diode's drain therefore reads far over the thin-oxide device's ratings, which no run can judge, and signoff/pending keeps that open (see the datasheet).
+
+The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes and rail_clamp from the GDS, and `make test` fails if one is over. All are within the limits on commit 49c8050, the closest being esd_diodes' KN at 0.333 A/um2 (datasheet, Layout).
 
 Two more own rows hold the IP beyond the specification. The disabled VDD current is at most 6.13 uA (ff_hot, limit 10 uA), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. The rail clamp lets go within 2.27 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us).
 
-doc/datasheet.md gives the pins, the operating conditions, the margins, the trim codes, the noise budget, the 2 kV figures by mode, the three ESD networks side by side, the wide top, the Touchstone views, the changes from the 0.25 um original and the plots.
+doc/datasheet.md gives the pins, the operating conditions, the margins, the trim codes, the noise budget, the 2 kV figures by mode, the ESD current paths in the layout, the three ESD networks side by side, the wide top, the Touchstone views, the changes from the 0.25 um original and the plots.
 
 ## Setup
 

@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit b270c92, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit 49c8050, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -37,16 +37,16 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | voltage gain | at least 14 dB | 19.41 dB | 18.63 dB, ff_hot | 4.63 dB | extracted, rf bench |
 | noise figure at the pad, ESD included | at most 4.0 dB | 2.95 dB | 3.54 dB, ff_hot | 0.46 dB | extracted, rf bench (.noise) |
 | noise figure, stretch | at most 3.0 dB at tt | 2.95 dB | | 0.05 dB | extracted, rf bench |
-| S11 | at most -8 dB | -15.1 dB | -14.5 dB, ff_cold | 6.5 dB | extracted, rf bench |
+| S11 | at most -8 dB | -15.2 dB | -14.6 dB, ff_cold | 6.6 dB | extracted, rf bench |
 | insertion loss of the ESD network alone | at most 1.0 dB | 0.35 dB | 0.46 dB, ff_hot | 0.54 dB | extracted, esd bench |
-| ESD diode junctions at the pad's DC bias | at least 600 fF | 763 fF | 674 fF, ff_cold | 74 fF | extracted, esd bench |
+| ESD diode junctions at the pad's DC bias | at least 600 fF | 771 fF | 682 fF, ff_cold | 82 fF | extracted, esd bench |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 3.07 V | 3.14 V, ss_cold | 1.36 V | extracted, zap bench |
 | supply power, enabled | at most 10 mW at tt | 8.14 mW | 9.02 mW, mismatch sample 11 | 0.98 mW | extracted, power bench |
-| IIP3 | at least -12 dBm at tt | -3.38 dBm | | 8.62 dB | model, model bench |
+| IIP3 | at least -12 dBm at tt | -3.37 dBm | | 8.63 dB | model, model bench |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.023 dB | 0.025 dB, ss_hot | 0.48 dB | model against extracted, model bench |
 | gain over 16 mismatch samples | at least 14 dB | 19.04 to 19.75 dB | 19.04 dB, sample 11 | 5.04 dB | extracted, rf bench |
-| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.48 | 1.44, ss_cold | 0.44 | extracted, stability bench |
-| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.05 dB | 18.39 dB, ff_hot | 4.39 dB | extracted, function bench (transient) |
+| least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.48 | 1.45, ss_cold | 0.45 | extracted, stability bench |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.04 dB | 18.38 dB, ff_hot | 4.38 dB | extracted, function bench (transient) |
 | disabled VDD current (own row) | at most 10 uA | 0.11 uA | 6.13 uA, ff_hot | 3.87 uA | extracted, power bench |
 
 Every row is met at every corner it is held at. The last row is the project's own. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
@@ -73,21 +73,21 @@ The rf bench prints each device group's share of the output noise at 2.45 GHz.
 
 | corner | source | M1 | Lg | RL | ESD network | M2 | Ls, Ld, bias, rest |
 |---|---|---|---|---|---|---|---|
-| tt | 51.3 % | 21.8 % | 14.7 % | 4.1 % | 3.6 % | 2.5 % | 2.1 % |
+| tt | 51.3 % | 21.7 % | 14.7 % | 4.1 % | 3.6 % | 2.5 % | 2.1 % |
 | ff_hot | 45.2 % | 24.1 % | 15.6 % | 4.8 % | 5.1 % | 2.5 % | 2.8 % |
 
-Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10 at 2.45 GHz. These shares come from the main run, extracted. On the schematic the same design reads NF 3.02 dB at tt and 3.64 dB at ff_hot (`signoff sim signoff/lerret.toml rf --corner CORNER --schematic` on commit b270c92).
+Lg's series resistance is the largest term after the source and M1, because every inductor has a Q of 10 at 2.45 GHz. These shares come from the main run, extracted. On the schematic the same design reads NF 3.02 dB at tt and 3.64 dB at ff_hot (`signoff sim signoff/lerret.toml rf --corner CORNER --schematic` on commit 6a78c21).
 
 ### Trim codes
 
 | code (TRIM1 TRIM0) | M1 current | gain at 2.45 GHz | NF at 2.45 GHz | S11 at 2.45 GHz |
 |---|---|---|---|---|
 | 00 | 6.18 mA | 19.20 dB | 2.93 dB | -16.7 dB |
-| 01 (nominal) | 6.74 mA | 19.47 dB | 2.90 dB | -16.1 dB |
+| 01 (nominal) | 6.74 mA | 19.47 dB | 2.90 dB | -16.2 dB |
 | 10 | 7.45 mA | 19.76 dB | 2.87 dB | -15.5 dB |
-| 11 | 8.36 mA | 20.08 dB | 2.84 dB | -14.7 dB |
+| 11 | 8.36 mA | 20.08 dB | 2.84 dB | -14.8 dB |
 
-These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit b270c92, extracted. The codes are monotonic with steps of 9.2, 10.5 and 12.3 %. Every other figure in this datasheet is at code 01.
+These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit 6a78c21, extracted. The codes are monotonic with steps of 9.2, 10.5 and 12.3 %. Every other figure in this datasheet is at code 01.
 
 ## Linearity and the behavioural model
 
@@ -95,16 +95,16 @@ The Verilog-A model (model/lerret_tank.va, built by `make model`) has the IP's e
 
 | figure, tt | model | transistors, extracted |
 |---|---|---|
-| gain at 2.45 GHz | 19.50 dB | 19.47 dB |
-| S11 at 2.45 GHz | -16.1 dB | -16.1 dB |
+| gain at 2.45 GHz | 19.49 dB | 19.47 dB |
+| S11 at 2.45 GHz | -16.2 dB | -16.2 dB |
 | input 1 dB compression | -12.3 dBm | -11.1 dBm |
 | IIP3 (2.44 and 2.45 GHz) | -3.4 dBm | +2.4 dBm at -35 dBm tones, +2.1 at -30, +1.0 at -25 |
 
-The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` on commit b270c92 (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -1.9 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band. The wide top's model, fitted to its own transistor runs, reads an IIP3 of -3.46 dBm at tt and -5.1 to -2.1 dBm over the corners, with its gain within 0.033 dB of the transistors' at 2.45 GHz.
+The model figures come from the model bench in the main run. The transistor intercepts come from `make two-tone` on commit 6a78c21 (doc/two-tone.rst), and the transistor compression point from the model bench's own transistor sweep. Over the corners the model's IIP3 lies between -5.1 dBm (ss_cold) and -2.0 dBm (ff_hot), and its gain stays within 0.14 dB of the transistors' across the band. The wide top's model, fitted to its own transistor runs, reads an IIP3 of -3.46 dBm at tt and -5.1 to -2.1 dBm over the corners, with its gain within 0.033 dB of the transistors' at 2.45 GHz.
 
 The transistors hold their gain longer than a tanh and then compress faster, so the fitted law puts its knee about 1 dB early and its intercept about 6 dB under the transistors' two-tone. The model is therefore pessimistic for linearity and accurate for small-signal gain and match.
 
-To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the tank top's card reads `cpad=466f rin=51.6 lin=4.04n cin=1.09p gm=82.5m isat=10.2m rout=104.1 lout=12.3n cout=211f idd=6.74m riref=7.49k` and the wide top's `cpad=1.13p rin=32.3 lin=4.47n cin=1.40p gm=83.8m isat=10.3m rout=103.3 lout=11.9n cout=218f idd=6.74m riref=7.49k` (main run). The shunt capacitance is needed by the wide top, whose line leaves the pad with a flat reactance that no series network fits (doc/notes/model-input-fit.rst). The model holds trim code 01 and ignores the trim pins.
+To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, place `N1 RFIN OUT VDD VSS EN TRIM1 TRIM0 IREF lerret` and take the `.model lerret lerret_tank ...` card that the model bench writes into its run folder (model_card.spice) for the corner wanted. At tt the tank top's card reads `cpad=468f rin=51.4 lin=4.04n cin=1.09p gm=82.5m isat=10.2m rout=104.1 lout=12.3n cout=211f idd=6.74m riref=7.49k` and the wide top's `cpad=1.13p rin=32.3 lin=4.47n cin=1.40p gm=83.8m isat=10.3m rout=103.2 lout=11.9n cout=218f idd=6.74m riref=7.49k` (main run). The shunt capacitance is needed by the wide top, whose line leaves the pad with a flat reactance that no series network fits (doc/notes/model-input-fit.rst). The model holds trim code 01 and ignores the trim pins.
 
 ![Compression of the transistors and the model](plots/model_compression.png)
 
@@ -158,34 +158,34 @@ The conventional reference (design/esd_conv.spice) puts the same diodes as the L
 
 | figure | LCD, tt | distributed, tt | conventional, tt | LCD, worst | distributed, worst | conventional, worst |
 |---|---|---|---|---|---|---|
-| insertion loss in band | 0.35 dB | 0.33 dB | 0.41 dB | 0.46 dB, ff_hot | 0.34 dB, ss_hot | 0.51 dB, ss_hot |
+| insertion loss in band | 0.35 dB | 0.33 dB | 0.42 dB | 0.46 dB, ff_hot | 0.34 dB, ss_hot | 0.52 dB, ss_hot |
 | noise figure in band | 0.34 dB | 0.34 dB | 0.005 dB | 0.55 dB, ff_hot | 0.41 dB, ss_hot | 0.007 dB, ss_hot |
-| pad susceptance in band | 3.4 mS | 0.57 mS | 12.5 mS | 4.8 mS, ss_hot | 1.7 mS, ss_hot | 14.1 mS, ss_hot |
-| insertion loss, 0.1 to 10 GHz | 4.07 dB | 0.40 dB | 4.17 dB | 4.43 dB, ff_hot | 0.42 dB, ss_hot | 4.81 dB, ss_hot |
-| S11, 0.1 to 10 GHz | -3.6 dB | -27.9 dB | -2.1 dB | -3.1 dB, ss_hot | -21.1 dB, ff_cold | -1.8 dB, ss_hot |
-| noise figure, 0.1 to 10 GHz | 3.50 dB | 0.41 dB | 0.07 dB | 4.13 dB, ss_hot | 0.51 dB, ss_hot | 0.11 dB, ss_hot |
-| pad susceptance, 0.1 to 10 GHz | 35.5 mS | 1.2 mS | 50.5 mS | 39.3 mS, ss_hot | 2.0 mS, ff_cold | 56.7 mS, ss_hot |
-| drain junctions at the pad's DC bias | 763 fF | 893 fF | 763 fF | 674 fF, ff_cold | 791 fF, ff_cold | 674 fF, ff_cold |
+| pad susceptance in band | 3.4 mS | 0.57 mS | 12.7 mS | 4.8 mS, ss_hot | 1.7 mS, ss_hot | 14.3 mS, ss_hot |
+| insertion loss, 0.1 to 10 GHz | 4.06 dB | 0.40 dB | 4.25 dB | 4.56 dB, ff_hot | 0.42 dB, ss_hot | 4.89 dB, ss_hot |
+| S11, 0.1 to 10 GHz | -3.5 dB | -27.8 dB | -2.1 dB | -3.1 dB, ss_hot | -21.1 dB, ff_cold | -1.7 dB, ss_hot |
+| noise figure, 0.1 to 10 GHz | 3.49 dB | 0.41 dB | 0.08 dB | 4.17 dB, ff_hot | 0.51 dB, ss_hot | 0.11 dB, ss_hot |
+| pad susceptance, 0.1 to 10 GHz | 35.9 mS | 1.2 mS | 51.3 mS | 39.6 mS, ss_hot | 2.1 mS, ff_cold | 57.5 mS, ss_hot |
+| drain junctions at the pad's DC bias | 771 fF | 892 fF | 771 fF | 682 fF, ff_cold | 790 fF, ff_cold | 682 fF, ff_cold |
 
 The LCD tanks resonate near 2.3 GHz, so away from the band the LCD network is no better than the bare diodes. Its worst loss and noise figure lie near 1.9 GHz, where the tanks and diodes resonate in series, and its worst match at 10 GHz. The distributed line stays matched over the whole span.
 
 ![The three ESD networks alone from 0.1 to 10 GHz](plots/esd_networks.png)
 
-In the whole IP (`make conv-reference` on commit b270c92, doc/conv-reference.rst, extracted), the LCD and distributed rows are each top's rf bench, and the conventional row is the tank top with esd_conv in place of esd_lcd:
+In the whole IP (`make conv-reference` on commit 6a78c21, doc/conv-reference.rst, extracted), the LCD and distributed rows are each top's rf bench, and the conventional row is the tank top with esd_conv in place of esd_lcd:
 
 | corner | network | NF | gain | S11 |
 |---|---|---|---|---|
-| tt | LCD | 2.95 dB | 19.41 dB | -15.1 dB |
-| tt | distributed | 2.82 dB | 19.43 dB | -20.4 dB |
-| tt | conventional | 3.18 dB | 19.15 dB | -8.0 dB |
-| ff_hot | LCD | 3.54 dB | 18.63 dB | -15.0 dB |
-| ff_hot | distributed | 3.27 dB | 18.73 dB | -17.5 dB |
-| ff_hot | conventional | 3.76 dB | 18.34 dB | -7.2 dB |
-| ss_hot | LCD | 3.37 dB | 19.07 dB | -16.8 dB |
-| ss_hot | distributed | 3.36 dB | 19.00 dB | -22.7 dB |
-| ss_hot | conventional | 3.66 dB | 18.86 dB | -9.0 dB |
+| tt | LCD | 2.95 dB | 19.41 dB | -15.2 dB |
+| tt | distributed | 2.82 dB | 19.43 dB | -20.5 dB |
+| tt | conventional | 3.20 dB | 19.14 dB | -7.9 dB |
+| ff_hot | LCD | 3.54 dB | 18.63 dB | -15.1 dB |
+| ff_hot | distributed | 3.27 dB | 18.73 dB | -17.6 dB |
+| ff_hot | conventional | 3.78 dB | 18.33 dB | -7.1 dB |
+| ss_hot | LCD | 3.37 dB | 19.07 dB | -16.9 dB |
+| ss_hot | distributed | 3.36 dB | 19.00 dB | -22.6 dB |
+| ss_hot | conventional | 3.67 dB | 18.85 dB | -9.0 dB |
 
-The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at ff_hot and only just meets it at tt, and the noise figure is 0.2 to 0.3 dB higher. The distributed line costs about as much noise as the LCD network, from its four 0.95 ohm inductors in series with the signal, and keeps the match at every corner.
+The kit's junction model is lossless. It has no series or substrate resistance, so the diodes alone add almost no noise, and the conventional network's loss is mismatch only. On silicon the junctions' resistance would add loss and noise to the conventional network, which the tanks would isolate, so the networks-alone comparison understates the LCD. What the LCD buys in this kit is the isolation of the pad susceptance. With the conventional network in the IP the match moves with the corner, S11 misses the specification's -8 dB at tt and at ff_hot, and the noise figure is 0.2 to 0.3 dB higher. The distributed line costs about as much noise as the LCD network, from its four 0.95 ohm inductors in series with the signal, and keeps the match at every corner.
 
 ## Wide top
 
@@ -200,7 +200,7 @@ Each C/2 is one esd_section, a gate-tied sg13_lv NMOS to VSS (DS1) and PMOS to V
 | DS1, sg13_lv_nmos | 10 um, 2 fingers, l 0.36 um, drain 5 x 11 um | 58 fF at tt |
 | DS2, sg13_lv_pmos | 10 um, 2 fingers, l 0.36 um, drain 5 x 16 um | 53 fF at tt |
 
-The junction figures come from signoff/esd_section.toml (extracted, main run). The cell's own row holds both junctions together to 75 fF, an eighth of 600 fF, and reads 98.9 fF at ff_cold. The gates are 0.36 um long, the layout rules' recommended length for I/O and ESD devices (SG13G2 Layout Rules, ESD Protection Devices).
+The junction figures come from signoff/esd_section.toml (extracted, main run). The cell's own row holds both junctions together to 75 fF, an eighth of 600 fF, and reads 98.7 fF at ff_cold. The gates are 0.36 um long, the layout rules' recommended length for I/O and ESD devices (SG13G2 Layout Rules, ESD Protection Devices).
 
 ### Performance
 
@@ -209,19 +209,19 @@ The junction figures come from signoff/esd_section.toml (extracted, main run). T
 | voltage gain | at least 14 dB | 19.43 dB | 18.73 dB, ff_hot | 4.73 dB |
 | noise figure at the pad, ESD included | at most 4.0 dB | 2.82 dB | 3.36 dB, ss_hot | 0.64 dB |
 | noise figure, stretch | at most 3.0 dB at tt | 2.82 dB | | 0.18 dB |
-| S11 | at most -8 dB | -20.4 dB | -16.9 dB, ff_cold | 8.9 dB |
+| S11 | at most -8 dB | -20.5 dB | -17.1 dB, ff_cold | 9.1 dB |
 | insertion loss of the distributed line in band | at most 1.0 dB | 0.33 dB | 0.34 dB, ss_hot | 0.66 dB |
-| drain junctions of the eight sections | at least 600 fF | 893 fF | 791 fF, ff_cold | 191 fF |
-| peak pad voltage under the 8 V zap | at most 4.5 V | 1.88 V | 1.94 V, ss_cold | 2.56 V |
+| drain junctions of the eight sections | at least 600 fF | 892 fF | 790 fF, ff_cold | 190 fF |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 1.88 V | 1.95 V, ss_cold | 2.55 V |
 | supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.80 mW, mismatch sample 16 | 1.20 mW |
 | IIP3 | at least -12 dBm at tt | -3.46 dBm | | 8.54 dB |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.029 dB | 0.033 dB, ff_hot | 0.47 dB |
-| gain over 16 mismatch samples | at least 14 dB | 19.23 to 19.78 dB | 19.23 dB, sample 8 | 5.23 dB |
+| gain over 16 mismatch samples | at least 14 dB | 19.22 to 19.78 dB | 19.22 dB, sample 8 | 5.22 dB |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.60 | 1.56, ss_cold | 0.56 |
-| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.01 dB | 18.43 dB, ff_hot | 4.43 dB |
+| tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.00 dB | 18.42 dB, ff_hot | 4.42 dB |
 | disabled VDD current (own row) | at most 10 uA | 0.11 uA | 6.15 uA, ff_hot | 3.85 uA |
 | line loss alone, 0.1 to 10 GHz (own row) | at most 1.0 dB | 0.40 dB | 0.42 dB, ss_hot | 0.58 dB |
-| line S11 alone, 0.1 to 10 GHz (own row) | at most -10 dB | -27.9 dB | -21.1 dB, ff_cold | 11.1 dB |
+| line S11 alone, 0.1 to 10 GHz (own row) | at most -10 dB | -27.8 dB | -21.1 dB, ff_cold | 11.1 dB |
 
 Every figure is from the main run, extracted, except IIP3 and the model's agreement, which come from the model fitted to the wide top's own transistor runs. At tt the output noise is 52.4 % source, 21.7 % M1, 13.0 % Lg, 4.3 % the line, 4.1 % RL and 2.5 % M2 (rf bench). The zap's pad peak is lower than the tank top's, because the first section sits on the pad with no inductor before it.
 
@@ -291,8 +291,8 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 
 | cell | row on the block alone | worst, at corner | limit | area |
 |---|---|---|---|---|
-| esd_diodes | drain junctions of DN1 and DP1 | 674 fF, ff_cold | at least 600 fF | 3002 um2 |
-| esd_section | drain junctions of DS1 and DS2 | 98.8 fF, ff_cold | at least 75 fF | 379 um2 |
+| esd_diodes | drain junctions of DN1 and DP1 | 682 fF, ff_cold | at least 600 fF | 3291 um2 |
+| esd_section | drain junctions of DS1 and DS2 | 98.7 fF, ff_cold | at least 75 fF | 382 um2 |
 | esd_tanks | CT1 and CT2 at 2.44 GHz, each two halves in series | 682 fF, ff_cold | 675 to 869 fF | 8351 um2 |
 | rail_clamp | VDD with 100 mA stepped in | 1.09 V, ss_cold | at most 2.6 V | 5577 um2 |
 | rail_clamp | clamp current in a 1 us ramp | 0.016 mA, ff_hot | at most 0.05 mA | |
@@ -303,8 +303,8 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 | lna_core | core gain at 2.45 GHz | 19.43 dB, ff_hot | at least 15 dB | 24750 um2 |
 | bias_mirror | M1 copy current at code 01 | 6.37 to 7.05 mA | 5 to 8.2 mA | 3004 um2 |
 | enable_ctl | supply current with EN low | 0.006 uA, ff_hot | at most 50 uA | 162 um2 |
-| gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.12 V, ss_cold | at most 1.2 V | 63 um2 |
-| gate_diodes | capacitance at G | 6.4 fF, ss_hot | at most 8 fF | |
+| gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.10 V, ss_cold | at most 1.2 V | 80 um2 |
+| gate_diodes | capacitance at G | 7.9 fF, ss_hot | at most 8 fF | |
 
 These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
 
