@@ -281,7 +281,7 @@ A fast supply edge fires the rail clamp, and its hold then keeps it on for up to
 
 ## Crossings
 
-We ran the whole circuit's benches on both tops, and each cell's own benches, once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit b8f7c5c, extracted, doc/crossings.rst). Every row holds there on both tops, the 2 kV rows, the line's own rows and the cells' own rows included. The noise figure reaches 3.58 dB on the tank top and 3.33 dB on the wide top at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.033 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.73 V (tank, PS, slow, cold, bcs), VDD to VSS 1.81 V and the largest MIM stress 8.86 V (tank, NS, fast, hot, 1.08 V). The line's S11 alone is -21.1 dB at worst, each esd_section keeps 98.8 fF of junction and each tank capacitor 682 fF. The last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
+We ran the whole circuit's benches on both tops, and each cell's own benches, once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 58871c1, extracted, doc/crossings.rst). Every row holds there on both tops, the 2 kV rows, the line's own rows and the cells' own rows included. The noise figure reaches 3.58 dB on the tank top and 3.33 dB on the wide top at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.033 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.72 V (tank, PS, slow, cold, bcs), VDD to VSS 1.81 V and the largest MIM stress 8.86 V (tank, NS, fast, hot, 1.08 V). The line's S11 alone is -21.1 dB at worst, each esd_section keeps 98.7 fF of junction and each tank capacitor 682 fF, and the gate diodes put at most 7.77 fF at G. The last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
 
 ## Layout
 
