@@ -61,7 +61,7 @@ def read_currents(path):
             amperes = entry.get("amperes") if isinstance(entry, dict) else None
             if not isinstance(amperes, (int, float)) or isinstance(amperes, bool) or amperes <= 0:
                 raise PathError(f"{path}: {cell} {pin} has no positive amperes")
-            terminals.append((cell, pin, float(amperes), entry.get("source", "")))
+            terminals.append((cell, pin, float(amperes)))
     return terminals
 
 
@@ -150,10 +150,9 @@ class Grid:
     """One metal of the net, cut into the cells between every x and y where an edge of any metal of the net
     lies, so that the cells of strapped layers line up."""
 
-    def __init__(self, boxes, xs, ys, thickness):
+    def __init__(self, boxes, xs, ys):
         self.xs = xs
         self.ys = ys
-        self.thickness = thickness
         self.filled = np.zeros((max(len(ys) - 1, 0), max(len(xs) - 1, 0)), dtype=bool)
         if not boxes:
             self.filled = np.zeros((0, 0), dtype=bool)
@@ -201,8 +200,8 @@ class PathGraph:
         ys = np.array(sorted({y for box in every for y in (box.bottom, box.top)}), dtype=np.int64)
         self.grids = {}
         count = 2    # 0 is the contacts, 1 the pin
-        for name, _, thickness in METALS:
-            grid = Grid(boxes[name], xs, ys, thickness)
+        for name, _, _ in METALS:
+            grid = Grid(boxes[name], xs, ys)
             count += grid.number(count)
             self.grids[name] = grid
         self.size = count
@@ -283,11 +282,11 @@ class PathGraph:
         residual.eliminate_zeros()
         side = self.reached(residual)
         layers = {}
+        thickness = {name: value for name, _, value in METALS}
         for name, a, b, metal in self.metal:
             crossing = np.array([(x in side) != (y in side) for x, y in zip(a.tolist(), b.tolist())], dtype=bool)
             if crossing.any():
-                thickness = dict((layer, value) for layer, _, value in METALS)[name]
-                width = metal[crossing].sum() * UNIT_UM2 / thickness
+                width = metal[crossing].sum() * UNIT_UM2 / thickness[name]
                 layers[name] = width
         area = result.flow_value * UNIT_UM2
         return area, layers
@@ -368,12 +367,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         terminals = read_currents(arguments.currents)
-        known = {cell for cell, _, _, _ in terminals}
+        known = {cell for cell, _, _ in terminals}
         missing = [cell for cell in arguments.cells if cell not in known]
         if missing:
             raise PathError(f"{arguments.currents}: no currents for {', '.join(missing)}")
         failed = False
-        for cell, pin, amperes, _ in terminals:
+        for cell, pin, amperes in terminals:
             if arguments.cells and cell not in arguments.cells:
                 continue
             figures = measure(Path(arguments.gds) / f"{cell}.gds", cell, pin, amperes)
