@@ -18,14 +18,17 @@ Rtrim1 trim1_drive trim1 1k
 Vrf rf_emf 0 dc 0 ac 1
 Rsource rf_emf rfin 50
 Cload out 0 200f
-Rload out 0 2k noisy=0
+* the next stage's 2 kohm is AC coupled, as in the power bench, so that its DC current is not counted as the IP's
+Cblock out load 10p
+Rload load 0 2k noisy=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * CODES 00, 01, 10, 11
-* M1's current is read in Ls, because the extraction renumbers the devices.
+* M1's current is read in Ls, because the extraction renumbers the devices. The supply power is summed as
+* the power bench sums it, VDD's pin and IREF's pin voltage times the reference.
 foreach code 00 01 10 11
   if $code = 00
     alterparam trim1_on = 0
@@ -50,6 +53,8 @@ foreach code 00 01 10 11
   op
   let m1_ma = i(l.xdut.xls.lser) * 1000
   echo "m1_code{$code}_ma = $&m1_ma"
+  let supply_mw = (-v(vdd) * i(vsupply) + v(iref) * 100u) * 1000
+  echo "supply_code{$code}_mw = $&supply_mw"
   ac lin 3 2.44g 2.46g
   wrdata trim_ac_{$code}.txt v(rfin) v(out)
   noise v(out) Vrf lin 3 2.44g 2.46g

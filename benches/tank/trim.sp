@@ -1,4 +1,4 @@
-lerret-tank trim codes, M1 current, gain and noise figure at 2.45 GHz for each code
+lerret-tank trim codes, M1 current, supply power, gain and noise figure at 2.45 GHz for each code
 .include ../../design/lerret_tank.spice
 .include ../trim.inc
 
