@@ -178,7 +178,7 @@ N 820 400 860 400 {lab=VSS}
 C {lab_pin.sym} 860 400 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MREF7
 l=0.13u
-w=0.8u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -192,7 +192,7 @@ N 980 400 940 400 {lab=GA}
 C {lab_pin.sym} 940 400 0 0 {name=p43 sig_type=std_logic lab=GA}
 N 1020 400 1060 400 {lab=VSS}
 C {lab_pin.sym} 1060 400 0 1 {name=p44 sig_type=std_logic lab=VSS}
-T {off at TRIM0 high} 940 475 0 0 0.2 0.2 {}
+T {half unit, off at TRIM0 high, so every code step is half a unit} 940 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MREF8
 l=0.13u
 w=0.8u
@@ -222,8 +222,8 @@ N 1420 370 1420 340 {lab=NB}
 C {lab_pin.sym} 1420 340 0 1 {name=p49 sig_type=std_logic lab=NB}
 N 1420 430 1420 460 {lab=VSS}
 C {lab_pin.sym} 1420 460 0 1 {name=p50 sig_type=std_logic lab=VSS}
-N 1380 400 1340 400 {lab=GB}
-C {lab_pin.sym} 1340 400 0 0 {name=p51 sig_type=std_logic lab=GB}
+N 1380 400 1340 400 {lab=NB}
+C {lab_pin.sym} 1340 400 0 0 {name=p51 sig_type=std_logic lab=NB}
 N 1420 400 1460 400 {lab=VSS}
 C {lab_pin.sym} 1460 400 0 1 {name=p52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 700 0 0 {name=MT0P

@@ -966,6 +966,14 @@ proc draw_row {devices upper lower} {
             set previous $type
         }
         place sg13_lv_$type $name $x 0 [list w $w l 0.13 nf 1 m 1 guard 0 topc 0 botc 1 viagate 0]
+
+        # under 0.5 um wide the generator's source and drain Metal1 fall below the 0.09 um2 minimum area
+        if {$w < 0.5} {
+            set pad_top [expr {$w / 2.0 + 0.075}]
+            rect m1 [expr {$x - 0.405}] 0.0 [expr {$x - 0.105}] $pad_top
+            rect m1 [expr {$x + 0.105}] 0.0 [expr {$x + 0.405}] $pad_top
+        }
+
         foreach {net stub_x} [list $drain [expr {$x - 0.255}] $source [expr {$x + 0.255}]] {
             set y [dict get $tracks up,$net]
             rect m2 [expr {$stub_x - 0.1}] 0.095 [expr {$stub_x + 0.1}] $y
@@ -1046,8 +1054,8 @@ proc draw_enable_ctl {} {
 }
 
 # BIAS_MIRROR
-# The nine replica units share the row with the switches, interleaved so that the switched units (MREF7 in
-# the middle, MREF8 and MREF9 either side of it) sit among the fixed ones.
+# The replica units share the row with the switches, interleaved so that the switched ones (MREF7, the half
+# unit in the middle, and MREF8) sit among the fixed ones.
 
 proc draw_bias_mirror {} {
     new_cell bias_mirror
@@ -1058,9 +1066,9 @@ proc draw_bias_mirror {} {
         {mref2 nmos 0.8 NB NB VSS}
         {mref8 nmos 0.8 NB GB VSS}
         {mref3 nmos 0.8 NB NB VSS}
-        {mref7 nmos 0.8 NB GA VSS}
+        {mref7 nmos 0.4 NB GA VSS}
         {mref4 nmos 0.8 NB NB VSS}
-        {mref9 nmos 0.8 NB GB VSS}
+        {mref9 nmos 0.8 NB NB VSS}
         {mref5 nmos 0.8 NB NB VSS}
         {mref6 nmos 0.8 NB NB VSS}
         {mt0n nmos 0.5 T0B TRIM0 VSS}
