@@ -210,5 +210,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - pyproject.toml declares typing_extensions and klayout (0.30.8, as the machine's KLayout). The Makefile builds build/venv with no site packages and runs every Python step and signoff's scripts in it, so the README's two commands are make typical and make test, and .ci/run calls the same targets.
      - The README's two commands in a fresh clone with an empty HOME and only the system's Python 3.13 on PATH, both passing. CI in a clean clone.
+   * - R43
+     - Trim code 11 drew 10.08 mW at tt against 10 mW, since TRIM1 switched two of nine units.
+     - low
+     - TRIM0 switches half a unit and TRIM1 one. Code 01 is unchanged.
+     - power_code00 to power_code11 rows, both tops.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.

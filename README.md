@@ -78,7 +78,7 @@ A 500 V charged-device discharge runs in both polarities at every corner on both
 
 The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes, rail_clamp and cdm_diodes from the GDS, and `make test` fails if one is over. All are within the limits on commit c09f1c6 (datasheet, Layout). No path is held at the CDM peak, for which the kit gives no rating.
 
-Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.37 uA (ff_hot, limit 10 uA), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.29 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us).
+The datasheet offers every trim code, so four own rows hold the supply power at each code to 10 mW at tt. It reads 7.82 to 8.99 mW on both tops, the most at code 11 (`signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144, extracted). Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.37 uA (ff_hot, limit 10 uA), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.29 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us).
 
 doc/datasheet.md gives the pins, the operating conditions, the margins, the trim codes, the noise budget, the 2 kV figures by mode, the ESD current paths in the layout, the three ESD networks side by side, the wide top, the Touchstone views, the changes from the 0.25 um original and the plots.
 

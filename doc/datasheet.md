@@ -42,6 +42,7 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | ESD diode junctions at the pad's DC bias, wiring excluded, CDM pair included | at least 600 fF | 853 fF | 757 fF, ff_cold | 157 fF | extracted, esd bench |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 2.05 V | 2.17 V, ss_cold | 2.33 V | extracted, zap bench |
 | supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.58 mW, mismatch sample 6 | 1.42 mW | extracted, power bench |
+| supply power at each trim code (own rows) | at most 10 mW at tt | 7.82 to 8.99 mW | 8.99 mW, code 11 | 1.01 mW | extracted, trim bench (operating point) |
 | IIP3 | at least -12 dBm at tt | -3.27 dBm | | 8.73 dB | model, model bench |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.025 dB | 0.026 dB, ss_hot | 0.47 dB | model against extracted, model bench |
 | gain over 16 mismatch samples | at least 14 dB | 19.00 to 19.66 dB | 19.00 dB, sample 1 | 5.00 dB | extracted, rf bench |
@@ -50,7 +51,7 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.37 uA, ff_hot | 2.63 uA | extracted, power bench |
 | EN to M1's gate within 1 % of its operating point (own row) | at most 1 us | 585 ns | 909 ns, ss_cold | 91 ns | extracted, function bench (transient) |
 
-Every row is met at every corner it is held at, except the stretch noise figure, which gates nothing and stays in signoff/pending. The last two rows are the project's own. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
+Every row is met at every corner it is held at, except the stretch noise figure, which gates nothing and stays in signoff/pending. The trim-code power rows and the last two rows are the project's own. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
 
 The noise figure rose by 0.1 dB at tt when CB and the tank capacitors became series halves for the 2 kV discharge, because the halves' bottom plates load the input (doc/notes/mim-stress.rst). It rose by another 0.08 dB with the CDM pair's 145 to 158 fF on the pad and 0.04 dB with the ends of CB's 1.5 Mohm bleed, and the stretch row is missed by 0.03 dB at tt (doc/notes/tank-retune.rst, doc/notes/cb-bleed-settle.rst).
 
@@ -81,14 +82,18 @@ Lg's series resistance is the largest term after the source and M1, because ever
 
 ### Trim codes
 
-| code (TRIM1 TRIM0) | M1 current | gain at 2.45 GHz | NF at 2.45 GHz | S11 at 2.45 GHz |
-|---|---|---|---|---|
-| 00 | 6.18 mA | 19.20 dB | 2.93 dB | -16.7 dB |
-| 01 (nominal) | 6.74 mA | 19.47 dB | 2.90 dB | -16.2 dB |
-| 10 | 7.45 mA | 19.76 dB | 2.87 dB | -15.5 dB |
-| 11 | 8.36 mA | 20.08 dB | 2.84 dB | -14.8 dB |
+| code (TRIM1 TRIM0) | M1 current | supply power | gain at 2.45 GHz | NF at 2.45 GHz | S11 at 2.45 GHz |
+|---|---|---|---|---|---|
+| 00 | 6.47 mA | 7.82 mW | 19.21 dB | 3.02 dB | -18.1 dB |
+| 01 (nominal) | 6.74 mA | 8.14 mW | 19.34 dB | 3.00 dB | -17.6 dB |
+| 10 | 7.11 mA | 8.58 mW | 19.50 dB | 2.99 dB | -17.0 dB |
+| 11 | 7.45 mA | 8.99 mW | 19.63 dB | 2.97 dB | -16.6 dB |
 
-These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit 6a78c21, extracted. The codes are monotonic with steps of 9.2, 10.5 and 12.3 %. Every other figure in this datasheet is at code 01.
+These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144, extracted. TRIM0 switches half a replica unit and TRIM1 one unit, so the codes are monotonic with steps of 4.2, 5.4 and 4.8 %. The supply power is summed as in the power bench, and own rows hold every code to the 10 mW limit at tt. At 1.32 V, where the limit does not apply, code 11 reads 10.21 mW at ff_cold and 10.27 mW at ff_hot. Over 16 mismatch samples at tt, code 11 reads 8.47 to 9.80 mW on the tank top (a scratch copy of the power bench at code 11 on commit f8db144, extracted). The wide top has the same bias, so its currents and powers are the same, and at each code its gain is 0.16 dB higher and its NF 0.16 dB lower.
+
+Codes 00 and 11, the ends of the range, hold every row of the rf, stability and function benches at every corner on both tops. The least gain is 18.37 dB and the largest noise figure 3.62 dB (code 00, ff_hot, tank top), the largest S11 is -15.4 dB (code 11, ff_cold, tank top), the least mu 1.58 (code 00, ss_cold, tank top) and the longest settling after EN 911 ns (code 11, ss_cold, wide top). These come from scratch copies of the three benches with the trim pins tied to each code, run with `signoff sim` at each corner on commit f8db144, extracted, and not kept in the project.
+
+Every other figure in this datasheet is at code 01.
 
 ## Linearity and the behavioural model
 
@@ -364,7 +369,7 @@ The parent's wiring must carry the same current to each pin. The last column giv
 ## Open items and figures out of reach
 
 - signoff's extraction splits M1 and M2 into one-finger devices, and the RF model card counts its gate resistance and charge terms once per device. The split reads NF 2.11 dB at tt against 2.85 dB with the fingers merged. Every configuration therefore simulates lna_core from build/extracted/lna_core_merged.spice (`make extracted`), which signoff checks against the schematic. This stays open in signoff/pending as a tool finding.
-- The first trim step is 9.2 %, under the 10 % that the bias design aimed at. No row of the specification binds it.
+- The trim steps are 4.2 to 5.4 %, under the 10 % that the bias design first aimed at, so that code 11 stays within the 10 mW supply power row. No row of the specification binds the step.
 - The model's IIP3 is 5.8 dB under the transistors' at tt, as explained above.
 - The idle gate-tied diodes' thin oxide sees its drain. The largest drain-to-gate peak is 7.53 V under 2 kV and 17.62 V under CDM on the tank top, and 5.98 V and 35.42 V on the wide top, against the 4.5 V that M1's gate is held to. The kit's MOS models have no breakdown or snapback, so no run shows what the silicon does there. It stands in signoff/pending as device_ratings.
 - Magic cannot extract the kit's ESD cells, so draw.tcl writes cdm_diodes' extraction from the placed cells and Magic's wiring (a tool finding in signoff/pending).
