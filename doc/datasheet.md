@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -41,11 +41,11 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | insertion loss of the ESD network alone | at most 1.0 dB | 0.35 dB | 0.46 dB, ff_hot | 0.54 dB | extracted, esd bench |
 | ESD diode junctions at the pad's DC bias, wiring excluded, CDM pair included | at least 600 fF | 853 fF | 757 fF, ff_cold | 157 fF | extracted, esd bench |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 2.05 V | 2.17 V, ss_cold | 2.33 V | extracted, zap bench |
-| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.58 mW, mismatch sample 6 | 1.42 mW | extracted, power bench |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.61 mW, mismatch sample 5 | 1.39 mW | extracted, power bench |
 | supply power at each trim code (own rows) | at most 10 mW at tt | 7.82 to 8.99 mW | 8.99 mW, code 11 | 1.01 mW | extracted, trim bench (operating point) |
 | IIP3 | at least -12 dBm at tt | -3.27 dBm | | 8.73 dB | model, model bench |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.025 dB | 0.026 dB, ss_hot | 0.47 dB | model against extracted, model bench |
-| gain over 16 mismatch samples | at least 14 dB | 19.00 to 19.66 dB | 19.00 dB, sample 1 | 5.00 dB | extracted, rf bench |
+| gain over 16 mismatch samples | at least 14 dB | 19.09 to 19.52 dB | 19.09 dB, sample 7 | 5.09 dB | extracted, rf bench |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.62 | 1.58, ss_cold | 0.58 | extracted, stability bench |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.27 dB | 18.52 dB, ff_hot | 4.52 dB | extracted, function bench (transient) |
 | disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.37 uA, ff_hot | 2.63 uA | extracted, power bench |
@@ -89,7 +89,7 @@ Lg's series resistance is the largest term after the source and M1, because ever
 | 10 | 7.11 mA | 8.58 mW | 19.50 dB | 2.99 dB | -17.0 dB |
 | 11 | 7.45 mA | 8.99 mW | 19.63 dB | 2.97 dB | -16.6 dB |
 
-These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144, extracted. TRIM0 switches half a replica unit and TRIM1 one unit, so the codes are monotonic with steps of 4.2, 5.4 and 4.8 %. The supply power is summed as in the power bench, and own rows hold every code to the 10 mW limit at tt. At 1.32 V, where the limit does not apply, code 11 reads 10.21 mW at ff_cold and 10.27 mW at ff_hot. Over 16 mismatch samples at tt, code 11 reads 8.47 to 9.80 mW on the tank top (a scratch copy of the power bench at code 11 on commit f8db144, extracted). The wide top has the same bias, so its currents and powers are the same, and at each code its gain is 0.16 dB higher and its NF 0.16 dB lower.
+These come from `signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144, extracted, and CI on commit 81d3c33 printed the same powers. TRIM0 switches half a replica unit and TRIM1 one unit, so the codes are monotonic with steps of 4.2, 5.4 and 4.8 %. The supply power is summed as in the power bench, and own rows hold every code to the 10 mW limit at tt. At 1.32 V, where the limit does not apply, code 11 reads 10.21 mW at ff_cold and 10.27 mW at ff_hot. Over 16 mismatch samples at tt, code 11 reads 8.47 to 9.80 mW on the tank top (a scratch copy of the power bench at code 11 on commit f8db144, extracted). The wide top has the same bias, so its currents and powers are the same, and at each code its gain is 0.16 dB higher and its NF 0.16 dB lower.
 
 Codes 00 and 11, the ends of the range, hold every row of the rf, stability and function benches at every corner on both tops. The least gain is 18.37 dB and the largest noise figure 3.62 dB (code 00, ff_hot, tank top), the largest S11 is -15.4 dB (code 11, ff_cold, tank top), the least mu 1.58 (code 00, ss_cold, tank top) and the longest settling after EN 911 ns (code 11, ss_cold, wide top). These come from scratch copies of the three benches with the trim pins tied to each code, run with `signoff sim` at each corner on commit f8db144, extracted, and not kept in the project.
 
@@ -243,10 +243,10 @@ The junction figures come from signoff/esd_section.toml (extracted, main run). T
 | insertion loss of the distributed line in band | at most 1.0 dB | 0.33 dB | 0.34 dB, ss_hot | 0.66 dB |
 | drain junctions of the eight sections, wiring excluded | at least 600 fF | 851 fF | 749 fF, ff_cold | 149 fF |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 1.85 V | 1.92 V, ss_cold | 2.58 V |
-| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.81 mW, mismatch sample 1 | 1.19 mW |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.76 mW, mismatch sample 3 | 1.24 mW |
 | IIP3 | at least -12 dBm at tt | -3.43 dBm | | 8.57 dB |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.028 dB | 0.033 dB, ff_hot | 0.47 dB |
-| gain over 16 mismatch samples | at least 14 dB | 19.22 to 19.79 dB | 19.22 dB, sample 11 | 5.22 dB |
+| gain over 16 mismatch samples | at least 14 dB | 19.24 to 19.71 dB | 19.24 dB, sample 11 | 5.24 dB |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.63 | 1.59, ss_cold | 0.59 |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.43 dB | 18.72 dB, ff_hot | 4.72 dB |
 | disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.38 uA, ff_hot | 2.62 uA |
