@@ -9,13 +9,16 @@ T {TIMER} 440 -20 0 0 0.3 0.3 {layer=4}
 T {RELEASE} 620 -20 0 0 0.3 0.3 {layer=4}
 T {HOLD} 820 -20 0 0 0.3 0.3 {layer=4}
 T {CLAMP} 1160 -20 0 0 0.3 0.3 {layer=4}
-T {About 100 kohm with 1.0 pF. Longer
-turns the clamp on in a 1 us supply
-ramp with fast devices and wcs passives
-at -40 C. M3 is 192 um, so that M1's
-gate follows a CDM edge. M4 is 6 um so
-that it sets HOLD past M8 with VDD
-near 0.67 V, where M3 holds it.} 20 440 0 0 0.2 0.2 {}
+T {About 41 kohm with 1.0 pF. In a 1 us
+supply ramp the trigger lags VDD by
+0.07 V with wcs passives. A longer RC
+lets the 192 um M3 conduct in weak
+inversion at fast, hot devices and
+turns the clamp on. M3 is 192 um, so
+that M1's gate follows a CDM edge. M4
+is 18 um so that it sets HOLD past M8
+within the short trigger with VDD near
+0.67 V, where M3 holds it.} 20 440 0 0 0.2 0.2 {}
 T {R2 (about 1.7 Mohm) discharges C2
 (1.0 pF) from VDD once the detector
 has recovered. The hold ends about
@@ -33,11 +36,11 @@ overcomes it at the start of a zap.} 620 440 0 0 0.2 0.2 {}
 T {M7 keeps M1's gate at VDD while HOLD
 is up. M2 is long, so that M1 lets go
 slowly and VDD rises without firing
-the detector again. R3 (about 40 kohm)
-holds the gate early in a ramp, before
-any transistor can, where M1's gate-drain
-capacitance lifts it and 1500 um leaked
-0.05 mA at ff_hot.} 820 440 0 0 0.2 0.2 {}
+the detector again. R3 (about 25 kohm)
+holds the gate in a ramp, where C3, M1's
+gate-drain capacitance and M3's weak
+current lift it: 1500 um at ff_hot
+conducts tens of uA at 0.06 V.} 820 440 0 0 0.2 0.2 {}
 T {The gate drive in a zap is VDD itself.
 1500 um carries 1.18 A at 1.5 V gate and
 drain at tt and 1.43 A at 2 V at ss_hot,
@@ -89,7 +92,7 @@ N 1220 130 1220 110 {lab=VDD}
 N 1220 190 1220 210 {lab=VSS}
 C {sg13g2_pr/rhigh.sym} 100 100 0 0 {name=R1
 w=0.5e-6
-l=6e-6
+l=2e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -112,8 +115,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 220 0 0 {name=M4
 l=0.13u
-w=6u
-ng=1
+w=18u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -175,7 +178,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rhigh.sym} 1040 160 0 0 {name=R3
 w=0.5e-6
-l=2e-6
+l=1e-6
 model=rhigh
 body=VSS
 spiceprefix=X

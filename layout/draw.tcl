@@ -560,13 +560,13 @@ proc draw_rail_clamp {} {
     # ROW
     set devices {
         {m6 nmos 1 release hold VSS}
-        {m4 pmos 6 hold trigger VDD}
+        {m4a pmos 6 hold trigger VDD}
         {m5 pmos 0.5 release hold VDD}
         {m7 pmos 2 drive release VDD}
+        {m4b pmos 6 hold trigger VDD}
+        {m4c pmos 6 hold trigger VDD}
         {m3a pmos 6 drive trigger VDD}
         {m3b pmos 6 drive trigger VDD}
-        {m3c pmos 6 drive trigger VDD}
-        {m3d pmos 6 drive trigger VDD}
     }
     set tracks [draw_row $devices {VSS VDD release hold drive} {hold release trigger drive VSS}]
     draw_tracks $tracks -0.5
@@ -636,7 +636,7 @@ proc draw_rail_clamp {} {
 
     # R1, left of the row
     set r1_x -6.0
-    set r1_end [snake_rhigh r1 $r1_x 0 6.0]
+    set r1_end [snake_rhigh r1 $r1_x 0 2.0]
     wire m2 0.3 [expr {$r1_x + 1.96}] $r1_end [expr {$r1_x + 1.96}] $vdd_y
     place via r1_vdd [expr {$r1_x + 1.96}] $vdd_y {metalbot metal2 metaltop metal3}
     rect m3 [expr {$r1_x + 1.66}] [expr {$vdd_y - 0.15}] 0 [expr {$vdd_y + 0.15}]
@@ -657,7 +657,7 @@ proc draw_rail_clamp {} {
     # R3, drive to VSS between the capacitors
     set r3_x 29.0
     set r3_y 15.0
-    set r3_end [snake_rhigh r3 $r3_x $r3_y 2.0]
+    set r3_end [snake_rhigh r3 $r3_x $r3_y 1.0]
     wire m2 0.3 [expr {$r3_x - 1.96}] [expr {$r3_y - $r3_end}] [expr {$r3_x - 1.96}] $drive_y
     place via r3_drive [expr {$r3_x - 1.96}] $drive_y {metalbot metal2 metaltop metal3}
     place via r3_vss [expr {$r3_x + 2.2}] [expr {$r3_y + $r3_end}] {metalbot metal2 metaltop metal5}
@@ -696,15 +696,15 @@ proc draw_rail_clamp {} {
     place via r2_rail $r2_vss_x -2.5 {metalbot metal3 metaltop metal4}
 
     # M3's main part, over the band
-    # 28 fingers of 6 um beside the row's four make M3's 192 um. Even strips go to the VDD rail below the
+    # 30 fingers of 6 um beside the row's two make M3's 192 um. Even strips go to the VDD rail below the
     # centre and odd ones to the drive rail above it, as in M1.
     set m3_x 9.0
     set m3_y 44.5
-    set m3_fingers 28
+    set m3_fingers 30
     set m3_first [expr {$m3_x - 0.51 * $m3_fingers / 2.0}]
-    set m3_left [expr {$m3_x - 8.5}]
+    set m3_left [expr {$m3_x - 9.0}]
     place sg13_lv_pmos m3e $m3_x $m3_y [list w 6 l 0.13 nf $m3_fingers guard 0 conn_gates 1]
-    tap_ring nwell $m3_left [expr {$m3_y - 5.0}] [expr {$m3_x + 8.5}] [expr {$m3_y + 5.0}]
+    tap_ring nwell $m3_left [expr {$m3_y - 5.0}] [expr {$m3_x + 9.0}] [expr {$m3_y + 5.0}]
     rect m3 [expr {$m3_left - 0.2}] [expr {$m3_y - 2.5}] 22.7 [expr {$m3_y - 0.5}]
     rect m3 [expr {$m3_first - 0.3}] [expr {$m3_y + 0.5}] 24.8 [expr {$m3_y + 2.5}]
     for {set k 0} {$k <= $m3_fingers} {incr k} {
