@@ -22,10 +22,10 @@ within the short trigger with VDD near
 T {R2 (about 1.7 Mohm) discharges C2
 (1.0 pF) from VDD once the detector
 has recovered. The hold ends about
-0.8 us after a 100 mA step at ff_hot,
+0.75 us after a 100 mA step at ff_hot,
 where rhigh is lowest, and the clamp
 lets go of a 10 ns power-up edge
-within 2.3 us at ss_cold.} 420 440 0 0 0.2 0.2 {}
+within 2.2 us at every corner.} 420 440 0 0 0.2 0.2 {}
 T {M6 is the stronger half, so the trip
 is low and the hold long. M8 pulls
 HOLD back to VSS once RELEASE rises,
@@ -37,10 +37,11 @@ T {M7 keeps M1's gate at VDD while HOLD
 is up. M2 is long, so that M1 lets go
 slowly and VDD rises without firing
 the detector again. R3 (about 25 kohm)
-holds the gate in a ramp, where C3, M1's
-gate-drain capacitance and M3's weak
-current lift it: 1500 um at ff_hot
-conducts tens of uA at 0.06 V.} 820 440 0 0 0.2 0.2 {}
+holds the gate in a 1 us ramp against
+C3, M1's gate-drain capacitance and M3's
+weak current. At ff, 85 C and wcs the
+gate still reaches 0.05 V, and 1500 um
+then draws 0.013 mA more than at 0 V.} 820 440 0 0 0.2 0.2 {}
 T {The gate drive in a zap is VDD itself.
 1500 um carries 1.18 A at 1.5 V gate and
 drain at tt and 1.43 A at 2 V at ss_hot,

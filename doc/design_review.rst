@@ -215,5 +215,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - TRIM0 switches half a unit and TRIM1 one. Code 01 is unchanged.
      - power_code00 to power_code11 rows, both tops.
+   * - R44
+     - The extracted clamp drew 6.98 mA in the 1 us ramp at ff, 85 C, 1.32 V, wcs passives (ramp bench, commit 96a9f4c).
+     - low
+     - Trigger about 41 kohm, R3 25 kohm, M4 18 um.
+     - ramp_current at ff_hot_wcs, signoff/rail_clamp.toml.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.

@@ -36,19 +36,19 @@ The wide top replaces everything left of CB:
 
 ## Results
 
-Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit c09f1c6 with an empty HOME, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 28 minutes on 8 cores while the 2 kV and CDM records ran beside it (239 bench runs, 6031 s of simulation). `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, printed the same figures for every row of the table except the two over mismatch samples, which the table gives from that run. It ended SIGNOFF PASS for every configuration and took about 36 minutes (241 bench runs, 11226 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
+Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit c09f1c6 with an empty HOME, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 28 minutes on 8 cores while the 2 kV and CDM records ran beside it (239 bench runs, 6031 s of simulation). `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, printed the same figures for every row of the table except the two over mismatch samples. It ended SIGNOFF PASS for every configuration and took about 36 minutes (241 bench runs, 11226 s of simulation). The rail clamp's trigger was then shortened and its M4 widened, which moved the zap row and, through the added devices, the mismatch draws. The table gives those three rows from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (rf and power at tt with their 16 samples, zap at all five corners). Those runs and the function bench at all five corners read the gain, noise figure, S11, power and tone gain rows as the table gives them; the esd, stability and model benches were not rerun there. Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
 
 | row of the specification | bench | tank, tt | tank, worst | wide, tt | wide, worst | limit |
 |---|---|---|---|---|---|---|
 | gain against the available voltage, worst of 2.40 to 2.48 GHz | rf | 19.25 dB | 18.50 dB, ff_hot | 19.41 dB | 18.70 dB, ff_hot | at least 14 dB |
 | noise figure at the pad, worst of band | rf | 3.03 dB | 3.61 dB, ff_hot | 2.85 dB | 3.38 dB, ss_hot | at most 4.0 dB (stretch 3.0 dB at tt) |
 | S11, worst of band | rf | -17.4 dB | -16.2 dB, ff_cold | -19.7 dB | -16.5 dB, ff_cold | at most -8 dB |
-| gain over 16 mismatch samples | rf | 19.09 to 19.52 dB | 19.09 dB, sample 7 | 19.24 to 19.71 dB | 19.24 dB, sample 11 | at least 14 dB |
+| gain over 16 mismatch samples | rf | 18.94 to 19.53 dB | 18.94 dB, sample 5 | 19.29 to 19.70 dB | 19.29 dB, sample 7 | at least 14 dB |
 | least mu, 0.1 to 10 GHz | stability | 1.62 | 1.58, ss_cold | 1.63 | 1.59, ss_cold | at least 1.0 |
 | ESD network loss, worst of band | esd | 0.35 dB | 0.46 dB, ff_hot | 0.33 dB | 0.34 dB, ss_hot | at most 1.0 dB |
 | ESD diode junctions, all together, wiring excluded | esd | 853 fF | 757 fF, ff_cold | 851 fF | 749 fF, ff_cold | at least 600 fF |
-| pad peak under the 8 V zap | zap | 2.05 V | 2.17 V, ss_cold | 1.85 V | 1.92 V, ss_cold | at most 4.5 V |
-| supply power, enabled | power | 8.14 mW | 8.61 mW, mismatch sample 5 | 8.14 mW | 8.76 mW, mismatch sample 3 | at most 10 mW at tt |
+| pad peak under the 8 V zap | zap | 2.07 V | 2.18 V, ss_cold | 1.87 V | 1.93 V, ss_cold | at most 4.5 V |
+| supply power, enabled | power | 8.14 mW | 8.43 mW, mismatch sample 16 | 8.14 mW | 8.51 mW, mismatch sample 4 | at most 10 mW at tt |
 | tone gain from power-up and enable, -40 dBm | function | 19.27 dB | 18.52 dB, ff_hot | 19.43 dB | 18.72 dB, ff_hot | at least 14 dB |
 | IIP3, model | model | -3.27 dBm | | -3.43 dBm | | at least -12 dBm at tt |
 | model gain against the transistors' at 2.45 GHz | model | 0.025 dB | 0.026 dB, ss_hot | 0.028 dB | 0.033 dB, ff_hot | at most 0.5 dB |
@@ -78,7 +78,7 @@ A 500 V charged-device discharge runs in both polarities at every corner on both
 
 The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes, rail_clamp and cdm_diodes from the GDS, and `make test` fails if one is over. All are within the limits on commit c09f1c6 (datasheet, Layout). No path is held at the CDM peak, for which the kit gives no rating.
 
-The datasheet offers every trim code, so four own rows hold the supply power at each code to 10 mW at tt. It reads 7.82 to 8.99 mW on both tops, the most at code 11 (`signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144 and the CI run on 81d3c33, extracted). Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.37 uA (ff_hot, limit 10 uA), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.29 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us).
+The datasheet offers every trim code, so four own rows hold the supply power at each code to 10 mW at tt. It reads 7.82 to 8.99 mW on both tops, the most at code 11 (`signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144 and the CI run on 81d3c33, extracted). Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.26 uA (wide top, ff_hot, limit 10 uA, power bench on commit 920f8ab), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.20 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us, edge bench on commit 920f8ab). Its ramp row holds the clamp's current during a 1 us supply ramp to 0.05 mA at seven corners, two of them crossings of fast devices at 1.32 V with wcs passives, at -40 C and 85 C; the worst is 0.027 mA at 85 C (doc/notes/clamp-ramp-hot-crossing.rst).
 
 doc/datasheet.md gives the pins, the operating conditions, the margins, the trim codes, the noise budget, the 2 kV figures by mode, the ESD current paths in the layout, the three ESD networks side by side, the wide top, the Touchstone views, the changes from the 0.25 um original and the plots.
 
@@ -118,7 +118,7 @@ Run the tests:
 
 CI runs `.ci/run`, which builds everything with `make` (the virtual environment under build/ first), runs `make test` and runs `make signoff`.
 
-Five faults are planted in copies of the project, and CI checks that each is caught. The rail clamp's trigger R and C exchanged, in the schematic and the layout together, is caught by the clamp voltage row of signoff/rail_clamp.toml, at ss_cold only since the clamp's C3 and larger inverter turn the BigFET on by coupling. DN1's gate strapped to its drain in the layout is caught by LVS of esd_diodes. RL left out of lna_core, in the schematic and the layout, is caught by the IIP3 row through the model. DG1, the gate's diode to VSS, left out of gate_diodes in the schematic and the layout, is caught by the CDM gate row with the die charged positive. The CDM pair left out of the tank top is caught by the CDM MIM row in the same polarity. The last three are listed in signoff/lerret/tank.toml and run with the tank top, because both tops share lna_core and gate_diodes.
+Five faults are planted in copies of the project, and CI checks that each is caught. The rail clamp's trigger R and C exchanged, in the schematic and the layout together, is caught by the ramp current row of signoff/rail_clamp.toml at every corner, because the trigger then sits at VSS once VDD is up and the clamp shorts the supply. DN1's gate strapped to its drain in the layout is caught by LVS of esd_diodes. RL left out of lna_core, in the schematic and the layout, is caught by the IIP3 row through the model. DG1, the gate's diode to VSS, left out of gate_diodes in the schematic and the layout, is caught by the CDM gate row with the die charged positive. The CDM pair left out of the tank top is caught by the CDM MIM row in the same polarity. The last three are listed in signoff/lerret/tank.toml and run with the tank top, because both tops share lna_core and gate_diodes.
 
 signoff/pending lists what stays open: two tool findings (the RF finger split, and the kit's ESD cells, which Magic cannot extract), the idle diodes' oxide under 2 kV and CDM, the stretch NF, the CDM pair's metal at the CDM peak, and the CDM source's figures, which were not checked against the standard's text here. signoff's own extraction splits M1 and M2 into one-finger devices, on which the RF card reads NF 0.74 dB low at tt, so every configuration simulates lna_core from the netlist with the fingers merged back.
 

@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. The rf bench was not rerun at the other corners. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -40,15 +40,15 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | S11 | at most -8 dB | -17.4 dB | -16.2 dB, ff_cold | 8.2 dB | extracted, rf bench |
 | insertion loss of the ESD network alone | at most 1.0 dB | 0.35 dB | 0.46 dB, ff_hot | 0.54 dB | extracted, esd bench |
 | ESD diode junctions at the pad's DC bias, wiring excluded, CDM pair included | at least 600 fF | 853 fF | 757 fF, ff_cold | 157 fF | extracted, esd bench |
-| peak pad voltage under the 8 V zap | at most 4.5 V | 2.05 V | 2.17 V, ss_cold | 2.33 V | extracted, zap bench |
-| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.61 mW, mismatch sample 5 | 1.39 mW | extracted, power bench |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 2.07 V | 2.18 V, ss_cold | 2.32 V | extracted, zap bench |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.43 mW, mismatch sample 16 | 1.57 mW | extracted, power bench |
 | supply power at each trim code (own rows) | at most 10 mW at tt | 7.82 to 8.99 mW | 8.99 mW, code 11 | 1.01 mW | extracted, trim bench (operating point) |
 | IIP3 | at least -12 dBm at tt | -3.27 dBm | | 8.73 dB | model, model bench |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.025 dB | 0.026 dB, ss_hot | 0.47 dB | model against extracted, model bench |
-| gain over 16 mismatch samples | at least 14 dB | 19.09 to 19.52 dB | 19.09 dB, sample 7 | 5.09 dB | extracted, rf bench |
+| gain over 16 mismatch samples | at least 14 dB | 18.94 to 19.53 dB | 18.94 dB, sample 5 | 4.94 dB | extracted, rf bench |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.62 | 1.58, ss_cold | 0.58 | extracted, stability bench |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.27 dB | 18.52 dB, ff_hot | 4.52 dB | extracted, function bench (transient) |
-| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.37 uA, ff_hot | 2.63 uA | extracted, power bench |
+| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.24 uA, ff_hot | 2.76 uA | extracted, power bench |
 | EN to M1's gate within 1 % of its operating point (own row) | at most 1 us | 585 ns | 909 ns, ss_cold | 91 ns | extracted, function bench (transient) |
 
 Every row is met at every corner it is held at, except the stretch noise figure, which gates nothing and stays in signoff/pending. The trim-code power rows and the last two rows are the project's own. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
@@ -63,9 +63,9 @@ The power row counts VDD and IREF with the IP enabled. With EN low, the power be
 | ss_cold | 0.4 nA | 0.2 nA | 99.9 uA |
 | ss_hot | 0.14 uA | 0.12 uA | 99.9 uA |
 | ff_cold | 0.03 uA | 0.03 uA | 99.9 uA |
-| ff_hot | 7.37 uA | 7.10 uA | 99.9 uA |
+| ff_hot | 7.24 uA | 6.98 uA | 99.9 uA |
 
-These come from the main run (extracted), and the wide top reads the same to within 0.02 uA. With EN low the IP still sinks the whole of IREF to VSS, so the 100 uA reference must be switched off together with EN wherever the disabled current matters.
+These come from the power bench on commit 920f8ab (extracted), and the wide top reads the same to within 0.02 uA. With EN low the IP still sinks the whole of IREF to VSS, so the 100 uA reference must be switched off together with EN wherever the disabled current matters.
 
 ![Gain, noise figure and S11 from 2.3 to 2.6 GHz](plots/rf_sweep.png)
 
@@ -242,14 +242,14 @@ The junction figures come from signoff/esd_section.toml (extracted, main run). T
 | S11 | at most -8 dB | -19.7 dB | -16.5 dB, ff_cold | 8.5 dB |
 | insertion loss of the distributed line in band | at most 1.0 dB | 0.33 dB | 0.34 dB, ss_hot | 0.66 dB |
 | drain junctions of the eight sections, wiring excluded | at least 600 fF | 851 fF | 749 fF, ff_cold | 149 fF |
-| peak pad voltage under the 8 V zap | at most 4.5 V | 1.85 V | 1.92 V, ss_cold | 2.58 V |
-| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.76 mW, mismatch sample 3 | 1.24 mW |
+| peak pad voltage under the 8 V zap | at most 4.5 V | 1.87 V | 1.93 V, ss_cold | 2.57 V |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.51 mW, mismatch sample 4 | 1.49 mW |
 | IIP3 | at least -12 dBm at tt | -3.43 dBm | | 8.57 dB |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.028 dB | 0.033 dB, ff_hot | 0.47 dB |
-| gain over 16 mismatch samples | at least 14 dB | 19.24 to 19.71 dB | 19.24 dB, sample 11 | 5.24 dB |
+| gain over 16 mismatch samples | at least 14 dB | 19.29 to 19.70 dB | 19.29 dB, sample 7 | 5.29 dB |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.63 | 1.59, ss_cold | 0.59 |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.43 dB | 18.72 dB, ff_hot | 4.72 dB |
-| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.38 uA, ff_hot | 2.62 uA |
+| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.26 uA, ff_hot | 2.74 uA |
 | EN to M1's gate within 1 % of its operating point (own row) | at most 1 us | 585 ns | 909 ns, ss_cold | 91 ns |
 | line loss alone, 0.1 to 10 GHz (own row) | at most 1.0 dB | 0.40 dB | 0.42 dB, ss_hot | 0.58 dB |
 | line S11 alone, 0.1 to 10 GHz (own row) | at most -10 dB | -27.8 dB | -21.1 dB, ff_cold | 11.1 dB |
@@ -302,17 +302,19 @@ With EN low while VDD ramps from 0 V in 1 us, M2's gate is held low through ENI 
 
 | figure | tt | worst, at corner |
 |---|---|---|
-| supply current peak with EN low during the ramp | 0.005 mA | 0.017 mA, ff_hot |
+| supply current peak with EN low during the ramp | 0.006 mA | 0.018 mA, ff_hot |
 | EN rise to gate bias within 1 % of its operating point (own row, at most 1 us) | 585 ns | 909 ns, ss_cold |
-| clamp gate during the ramp | 0.10 V | 0.13 V, ss_cold |
+| clamp gate during the ramp | 0.06 V | 0.08 V, ss_cold |
 
-These come from the function bench in the main run, extracted. With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml), and the IP sinks the reference's whole 100 uA (see Performance).
+These come from the function bench on commit 920f8ab at the five corners, extracted, and the wide top reads the same to within 0.001 mA and 0.1 ns. At the crossing of fast devices, 85 C and 1.32 V with wcs passives the supply current's peak is 0.028 mA on both tops (see Crossings). With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml), and the IP sinks the reference's whole 100 uA (see Performance).
 
-A fast supply edge fires the rail clamp, and its hold then keeps it on for up to 2.3 us. The edge bench of signoff/rail_clamp.toml powers the clamp with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply. At every corner the supply current last exceeds 1 mA by 2.27 us (ss_cold) and reads at most 0.006 mA at 8 us (ff_hot), the clamp's leakage (main run, extracted). Through 0.5 ohm the clamp draws up to 0.59 A (ff_cold) in that time, so a stiff supply that powers the IP with a fast edge must allow for it.
+A fast supply edge fires the rail clamp, and its hold then keeps it on for up to 2.2 us. The edge bench of signoff/rail_clamp.toml powers the clamp with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply. At every corner, the two crossings of that configuration included, the supply current last exceeds 1 mA by 2.20 us (ff_cold_wcs) and reads at most 0.007 mA at 8 us (ff_hot_wcs), the clamp's leakage (`signoff sim signoff/rail_clamp.toml edge` on commit 920f8ab, extracted). Through 0.5 ohm the clamp draws up to 0.59 A (ff_cold) in that time, so a stiff supply that powers the IP with a fast edge must allow for it.
 
 ## Crossings
 
 Before the CDM pair, the clamp's C3 and the 1.5 Mohm bleed, we ran the whole circuit's benches on both tops, and each cell's own benches, once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 58871c1, extracted, doc/crossings.rst). Every row holds there on both tops, the 2 kV rows, the line's own rows and the cells' own rows included. The noise figure reaches 3.58 dB on the tank top and 3.33 dB on the wide top at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.033 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.72 V (tank, PS, slow, cold, bcs), VDD to VSS 1.81 V and the largest MIM stress 8.86 V (tank, NS, fast, hot, 1.08 V). The line's S11 alone is -21.1 dB at worst, each esd_section keeps 98.7 fF of junction and each tank capacitor 682 fF, and the gate diodes put at most 7.77 fF at G. The last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
+
+After the CDM repair made the clamp's inverter PMOS 192 um, a fourth crossing, fast devices at 85 C and 1.32 V with wcs passives, turned the clamp on during the 1 us ramp: the clamp alone drew 6.98 mA against its 0.05 mA row. Its trigger is now about 41 kohm and its M4 18 um, and signoff/rail_clamp.toml holds the crossing as a seventh corner, where the ramp row reads 0.027 mA (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 920f8ab, extracted; doc/notes/clamp-ramp-hot-crossing.rst). At that crossing the function bench on both tops (a scratch copy of signoff/lerret.toml with the corner added, same commit, extracted) reads a supply current peak of 0.028 mA with EN low during the ramp, a tone gain of 19.25 dB (tank) and 19.39 dB (wide) and EN to M1's gate within 1 % in 692 ns. The other benches were not run at this crossing.
 
 ## Layout
 
@@ -325,19 +327,19 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 | esd_diodes | drain junctions of DN1 and DP1 | 682 fF, ff_cold | at least 600 fF | 3291 um2 |
 | esd_section | drain junctions of DS1 and DS2 | 98.7 fF, ff_cold | at least 75 fF | 382 um2 |
 | esd_tanks | CT1 and CT2 at 2.44 GHz, each two halves in series | 682 fF, ff_cold | 675 to 869 fF | 8351 um2 |
-| rail_clamp | VDD with 100 mA stepped in | 1.09 V, ss_cold | at most 2.6 V | 5577 um2 |
-| rail_clamp | clamp current in a 1 us ramp | 0.016 mA, ff_hot | at most 0.05 mA | |
+| rail_clamp | VDD with 100 mA stepped in | 0.82 V, ss_cold | at most 2.6 V | 8708 um2 |
+| rail_clamp | clamp current in a 1 us ramp | 0.027 mA, ff_hot_wcs | at most 0.05 mA | |
 | rail_clamp | VDD under a 2 kV discharge (1.48 A) into the clamp alone | 2.05 V, ss_hot | at most 3.5 V | |
-| rail_clamp | time on under a 100 mA step | 1148 ns, ff_hot | at least 500 ns | |
-| rail_clamp | last time over 1 mA after a 10 ns power-up edge, four supplies | 2.27 us, ss_cold | at most 5 us | |
-| rail_clamp | supply current 8 us after that edge | 0.006 mA, ff_hot | at most 0.05 mA | |
+| rail_clamp | time on under a 100 mA step | 925 ns, ff_hot | at least 500 ns | |
+| rail_clamp | last time over 1 mA after a 10 ns power-up edge, four supplies | 2.20 us, ff_cold_wcs | at most 5 us | |
+| rail_clamp | supply current 8 us after that edge | 0.007 mA, ff_hot_wcs | at most 0.05 mA | |
 | lna_core | core gain at 2.45 GHz | 19.43 dB, ff_hot | at least 15 dB | 24750 um2 |
 | bias_mirror | M1 copy current at code 01 | 6.37 to 7.05 mA | 5 to 8.2 mA | 3004 um2 |
 | enable_ctl | supply current with EN low | 0.006 uA, ff_hot | at most 50 uA | 162 um2 |
 | gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.10 V, ss_cold | at most 1.2 V | 80 um2 |
 | gate_diodes | capacitance at G | 7.9 fF, ss_hot | at most 8 fF | |
 
-These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at a sixth corner, fast devices at 1.32 V and -40 C with wcs passives. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
+These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at two crossings, fast devices at 1.32 V with wcs passives at -40 C (ff_cold_wcs) and at 85 C (ff_hot_wcs), and come from `signoff sim signoff/rail_clamp.toml BENCH --corner CORNER` on commit 920f8ab at all seven corners, extracted. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
 
 CB in lna_core is four 57 um cap_cmim squares and each tank capacitor in esd_tanks two 31.8 um squares, because one MIM device may not exceed 5625 um2 (SG13G2 Layout Rules, MIM, rule MIM.g). signoff's DRC runs the kit's maximal deck beside the default one, and its MIM.g check reads no error on every cell (main run, build/signoff/CELL/drc/extra.log). The middle nodes CBM, CTM1 and CTM2 are labelled, so the 2 kV decks read each half on the extraction. The halves and their 150 kohm rhigh bleeds made lna_core grow from 9305 to 24750 um2 and esd_tanks from 1474 to 8351 um2.
 
