@@ -314,7 +314,7 @@ A fast supply edge fires the rail clamp, and its hold then keeps it on for up to
 
 Before the CDM pair, the clamp's C3 and the 1.5 Mohm bleed, we ran the whole circuit's benches on both tops, and each cell's own benches, once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 58871c1, extracted, doc/crossings.rst). Every row holds there on both tops, the 2 kV rows, the line's own rows and the cells' own rows included. The noise figure reaches 3.58 dB on the tank top and 3.33 dB on the wide top at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.033 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.72 V (tank, PS, slow, cold, bcs), VDD to VSS 1.81 V and the largest MIM stress 8.86 V (tank, NS, fast, hot, 1.08 V). The line's S11 alone is -21.1 dB at worst, each esd_section keeps 98.7 fF of junction and each tank capacitor 682 fF, and the gate diodes put at most 7.77 fF at G. The last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
 
-After the CDM repair made the clamp's inverter PMOS 192 um, a fourth crossing, fast devices at 85 C and 1.32 V with wcs passives, turned the clamp on during the 1 us ramp: the clamp alone drew 6.98 mA against its 0.05 mA row. Its trigger is now about 41 kohm and its M4 18 um, and signoff/rail_clamp.toml holds the crossing as a seventh corner, where the ramp row reads 0.027 mA (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 920f8ab, extracted; doc/notes/clamp-ramp-hot-crossing.rst). At that crossing the function bench on both tops (a scratch copy of signoff/lerret.toml with the corner added, same commit, extracted) reads a supply current peak of 0.028 mA with EN low during the ramp, a tone gain of 19.25 dB (tank) and 19.39 dB (wide) and EN to M1's gate within 1 % in 692 ns. The other benches were not run at this crossing.
+After the CDM repair made the clamp's inverter PMOS 192 um, a fourth crossing, fast devices at 85 C and 1.32 V with wcs passives, turned the clamp on during the 1 us ramp: the clamp alone drew 6.98 mA against its 0.05 mA row (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 96a9f4c, extracted). Its trigger is now about 41 kohm and its M4 18 um, and signoff/rail_clamp.toml holds the crossing as a seventh corner, where the ramp row reads 0.027 mA (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 920f8ab, extracted; doc/notes/clamp-ramp-hot-crossing.rst). At that crossing the function bench on both tops (a scratch copy of signoff/lerret.toml with the corner added, same commit, extracted) reads a supply current peak of 0.028 mA with EN low during the ramp, a tone gain of 19.25 dB (tank) and 19.39 dB (wide) and EN to M1's gate within 1 % in 692 ns. The other benches were not run at this crossing.
 
 ## Layout
 
