@@ -55,6 +55,8 @@ On the whole tops at the crossing (a scratch copy of signoff/lerret.toml with th
 
 The same commit, `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP`, extracted, leaves the CDM and 2 kV figures as they were: M1's gate to source in cdm_neg at ss_hot 4.40 V (wide) and 4.06 V (tank), in hbm_ps at ss_hot 2.81 V (tank) and 2.69 V (wide). The idle diodes' drain-to-gate peaks of device_ratings read 7.53 V (tank, hbm_ps, ss_hot), 5.98 V (wide, hbm_ps, ss_hot), 17.62 V (tank, cdm_pos, ff_hot) and 35.42 V (wide, cdm_pos, ss_hot), as listed.
 
+`make hbm` and `make cdm` on commit 200eb22 ran every mode and polarity at every corner (doc/hbm.rst, doc/cdm.rst). Their worst figures in the datasheet's 2 kV and CDM tables moved by at most 0.02 V. The clamp's own MIM capacitors see more than before: C1 at most 1.43 V under 2 kV (was 1.09 V) and C2 at most 2.39 V under CDM (was 1.50 V), against 15 V.
+
 Cost
 ----
 

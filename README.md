@@ -36,7 +36,7 @@ The wide top replaces everything left of CB:
 
 ## Results
 
-Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit c09f1c6 with an empty HOME, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 28 minutes on 8 cores while the 2 kV and CDM records ran beside it (239 bench runs, 6031 s of simulation). `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, printed the same figures for every row of the table except the two over mismatch samples. It ended SIGNOFF PASS for every configuration and took about 36 minutes (241 bench runs, 11226 s of simulation). The rail clamp's trigger was then shortened and its M4 widened, which moved the zap row and, through the added devices, the mismatch draws. The table gives those three rows from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (rf and power at tt with their 16 samples, zap at all five corners). Those runs and the function bench at all five corners read the gain, noise figure, S11, power and tone gain rows as the table gives them; the esd, stability and model benches were not rerun there. Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
+Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit 200eb22 with an empty HOME, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 24 minutes on 8 cores (246 bench runs, 4735 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
 
 | row of the specification | bench | tank, tt | tank, worst | wide, tt | wide, worst | limit |
 |---|---|---|---|---|---|---|
@@ -68,15 +68,15 @@ Beyond the specification, the project holds a 2 kV human-body-model discharge (1
 
 With the CDM pair on its pad, the tank top's pad reaches at most 7.53 V (PS at ss_hot) where it reached 17.5 to 20.2 V before, and the wide top's 5.98 V. The pad is printed but not bound, because the kit's MOS junctions have no breakdown or snapback and turn linear above IMAX. The idle gate-tied diode's oxide sees its drain, 7.53 V on the tank top and 5.98 V on the wide top, which no run can judge against silicon, and signoff/pending keeps that open (see the datasheet).
 
-A 500 V charged-device discharge runs in both polarities at every corner on both tops (benches/cdm_source.spice, doc/cdm.rst from `make cdm` on commit c09f1c6). The die's 6.8 pF to the field plate is split between the rails, and RFIN is touched. The own rows hold M1's gate to source and VDD to VSS to 4.5 V and every MIM to 15 V.
+A 500 V charged-device discharge runs in both polarities at every corner on both tops (benches/cdm_source.spice, doc/cdm.rst from `make cdm` on commit 200eb22). The die's 6.8 pF to the field plate is split between the rails, and RFIN is touched. The own rows hold M1's gate to source and VDD to VSS to 4.5 V and every MIM to 15 V.
 
 | own row, 500 V CDM | tank, worst | wide, worst | limit |
 |---|---|---|---|
 | M1's gate to source | 4.06 V, die negative at ss_hot | 4.40 V, die negative at ss_hot | at most 4.5 V |
-| VDD to VSS | 2.94 V, die positive at ss_hot | 3.22 V, die positive at ss_hot | at most 4.5 V |
+| VDD to VSS | 2.94 V, die positive at ss_hot | 3.21 V, die positive at ss_hot | at most 4.5 V |
 | largest peak across any MIM capacitor | 8.78 V, die negative at ff_cold | 4.40 V, die negative at ss_hot | at most 15 V |
 
-The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes, rail_clamp and cdm_diodes from the GDS, and `make test` fails if one is over. All are within the limits on commit c09f1c6 (datasheet, Layout). No path is held at the CDM peak, for which the kit gives no rating.
+The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes, rail_clamp and cdm_diodes from the GDS, and `make test` fails if one is over. All are within the limits at the currents of `make hbm` on commit 200eb22 (datasheet, Layout). No path is held at the CDM peak, for which the kit gives no rating.
 
 The datasheet offers every trim code, so four own rows hold the supply power at each code to 10 mW at tt. It reads 7.82 to 8.99 mW on both tops, the most at code 11 (`signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144 and the CI run on 81d3c33, extracted). Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.26 uA (wide top, ff_hot, limit 10 uA, power bench on commit 920f8ab), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.20 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us, edge bench on commit 920f8ab). Its ramp row holds the clamp's current during a 1 us supply ramp to 0.05 mA at seven corners, two of them crossings of fast devices at 1.32 V with wcs passives, at -40 C and 85 C; the worst is 0.027 mA at 85 C (doc/notes/clamp-ramp-hot-crossing.rst).
 

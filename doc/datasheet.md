@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. The rf bench was not rerun at the other corners. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. `.ci/run` on a clean clone of commit 200eb22, with that change, ended SIGNOFF PASS on every configuration and printed every row of both performance tables as they are given here. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -139,14 +139,14 @@ Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS 
 
 Since the CDM pair (below) sits on the pad with no inductor before it, it carries most of a 2 kV discharge beside the tanks. Its 4 kV cells' series resistance (2.9 ohm for DN, 4.1 ohm for DP) is lower than LT's 9.7 ohm with a tank diode, so the pad falls from 17.5 to 20.2 V before the pair to at most 7.53 V, and the tank diodes carry at most 0.43 A.
 
-The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every gate-tied ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit c09f1c6, extracted), worst of the five corners:
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every gate-tied ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit 200eb22, extracted), worst of the five corners:
 
 | mode | M1 gate to source | VDD to VSS | pad | largest MIM | idle diode's oxide | largest current per um |
 |---|---|---|---|---|---|---|
 | PS, pad positive to VSS | 2.81 V, ss_hot | 2.04 V, ss_hot | 7.53 V, ss_hot | 2.81 V, ss_hot | 7.53 V, ss_hot | 1.85 mA/um, DG1 or DG2, ss_cold |
-| NS, pad negative to VSS | 1.16 V, ss_cold | 0.65 V, ss_cold | 4.46 V, ss_cold | 2.05 V, ff_cold | 4.28 V, ff_hot | 2.20 mA/um, DN1, ss_cold |
-| PD, pad positive to VDD | 0.67 V, ff_cold | 0.65 V, ss_cold | 5.50 V, tt | 2.47 V, ff_hot | 5.23 V, ff_hot | 1.78 mA/um, DP1, ss_cold |
-| ND, pad negative to VDD | 1.24 V, ss_cold | 2.04 V, ss_hot | 6.47 V, ss_hot | 2.06 V, ff_cold | 6.47 V, ss_hot | 2.20 mA/um, DN1, ss_cold |
+| NS, pad negative to VSS | 1.16 V, ss_cold | 0.64 V, ss_cold | 4.46 V, ss_cold | 2.05 V, ff_cold | 4.30 V, ff_hot | 2.20 mA/um, DN1, ss_cold |
+| PD, pad positive to VDD | 0.67 V, ff_cold | 0.63 V, ss_cold | 5.50 V, tt | 2.47 V, ff_hot | 5.23 V, ff_hot | 1.78 mA/um, DP1, ss_cold |
+| ND, pad negative to VDD | 1.23 V, ss_cold | 2.04 V, ss_hot | 6.47 V, ss_hot | 2.06 V, ff_cold | 6.47 V, ss_hot | 2.20 mA/um, DN1, ss_cold |
 | rail, VDD positive to VSS | 0.38 V, ss_cold | 2.05 V, ss_hot | 0.44 V, ss_hot | 2.05 V, ss_hot | 1.87 V, ss_hot | 0.27 mA/um, DG1 or DG2, ss_cold |
 | row | at most 4.5 V | at most 4.5 V | printed only | at most 15 V | printed only | at most 23 mA/um |
 
@@ -173,14 +173,14 @@ The rail clamp must move one rail's share of the charge within about 100 ps. C3,
 | figure, 500 V CDM | tank, worst | wide, worst | limit |
 |---|---|---|---|
 | M1 gate to source | 4.06 V, die negative, ss_hot | 4.40 V, die negative, ss_hot | at most 4.5 V |
-| VDD to VSS | 2.94 V, die positive, ss_hot | 3.22 V, die positive, ss_hot | at most 4.5 V |
+| VDD to VSS | 2.94 V, die positive, ss_hot | 3.21 V, die positive, ss_hot | at most 4.5 V |
 | largest MIM | 8.78 V, die negative, ff_cold | 4.40 V (CEX), die negative, ss_hot | at most 15 V |
 | pad | 17.3 V, die negative, ss_hot | 34.3 V, die negative, ss_hot | printed only |
 | discharge peak | 5.62 A | 5.60 A | printed only |
 | idle diode's oxide | 17.62 V (DP1), ff_hot | 35.42 V (the pad's DS2), ss_hot | printed only |
 | current per um | 48.3 mA/um, CDM pair, bound | 175 mA/um, the pad's DS1 | printed only |
 
-These come from doc/cdm.rst (`make cdm` on commit c09f1c6, extracted), which tables both polarities at every corner. On the wide top the half section on the pad takes the discharge, 3.5 A, and its IMAX-limited model puts the pad at 34 V. The rows hold there, with 0.10 V to spare at ss_hot in M1's gate to source, but its drain current is far beyond any rating of the kit, and the wide top has no CDM pair. The kit's 4 kV cells also carry about 12 mA per anode contact at the CDM peak, twice the 2 kV diode's HBM figure that the layout is held to, and the kit gives no rating for a 1 ns pulse. Both stay open in signoff/pending.
+These come from doc/cdm.rst (`make cdm` on commit 200eb22, extracted), which tables both polarities at every corner. On the wide top the half section on the pad takes the discharge, 3.5 A, and its IMAX-limited model puts the pad at 34 V. The rows hold there, with 0.10 V to spare at ss_hot in M1's gate to source, but its drain current is far beyond any rating of the kit, and the wide top has no CDM pair. The kit's 4 kV cells also carry about 12 mA per anode contact at the CDM peak, twice the 2 kV diode's HBM figure that the layout is held to, and the kit gives no rating for a 1 ns pulse. Both stay open in signoff/pending.
 
 ### Three ESD networks
 
@@ -258,7 +258,7 @@ Every figure is from the main run, extracted, except IIP3 and the model's agreem
 
 ### 2 kV human-body model
 
-The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit c09f1c6, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
+The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit 200eb22, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
 
 | mode | M1 gate to source | VDD to VSS | pad | largest MIM | worst section, per um | pad's half section | DG1 or DG2 |
 |---|---|---|---|---|---|---|---|
@@ -364,9 +364,9 @@ layout/esd_paths.py reads each cell's GDS with KLayout and follows each terminal
 | rail_clamp VSS | 1.480 A, the discharge, rail ff_cold | 2889, 0.51 mA | Via1 1830, Via2 689, Via3 and Via4 1232, TopVia1 255 | 7.36 um2 of TopMetal1, 0.201 A/um2 | 1.0 x 3.68 um, TopMetal1 | TopMetal1 2.06 um |
 | limit | | at most 5.8 mA | at most 18.5 mA | at most 0.36 A/um2 | | |
 
-The figures are from `make esd-paths` on commit 49c8050, before the CDM pair. With the pair on the pad, `make hbm` on commit c09f1c6 puts at most 0.43 A through esd_diodes' AP and VDD, 0.32 A through KN and VSS and 12.9 mA through gate_diodes, and every terminal stays within the limits in CI (tests/test_esd_paths.py). cdm_diodes is held at the whole 2 kV discharge, 1.48 A, which bounds its share: 1.23 mA per contact and 0.113 A/um2 on VDD and VSS. The script shares each terminal's current evenly over its contacts and puts the whole current through the least cross-section. A DC operating point of DN1 and DP1 at tt (scratch deck) passes 5 % of DN1's current and 2 % of DP1's through their sources, so the body taps carry nearly all of it and the share over the taps is fair. Some terminals serve two devices of which one conducts at a time. DG1 or DG2 alone has 12 drain contacts, 4 Via1 and 0.196 um2 of Metal2 on G (4.9 mA, 14.7 mA and 0.30 A/um2 at 58.9 mA). On RF, DS1 alone has 118 contacts and 105 Via1 (3.4 mA and 3.8 mA at 0.403 A), DS2 alone 168 contacts and 155 Via1 (3.2 mA and 3.5 mA at 0.538 A), and each reaches the pin through 1.76 um2 of the strap (0.31 A/um2 at 0.538 A). These one-device figures come from scratch copies of the GDS on commit 49c8050 with the other row's contacts removed, read by the same script.
+The figures are from `make esd-paths` on commit 49c8050, before the CDM pair. With the pair on the pad, `make hbm` on commit 200eb22 puts at most 0.43 A through esd_diodes' AP and VDD, 0.32 A through KN and VSS and 12.9 mA through gate_diodes, and every terminal stays within the limits in CI (tests/test_esd_paths.py). cdm_diodes is held at the whole 2 kV discharge, 1.48 A, which bounds its share: 1.23 mA per contact and 0.113 A/um2 on VDD and VSS. The script shares each terminal's current evenly over its contacts and puts the whole current through the least cross-section. A DC operating point of DN1 and DP1 at tt (scratch deck) passes 5 % of DN1's current and 2 % of DP1's through their sources, so the body taps carry nearly all of it and the share over the taps is fair. Some terminals serve two devices of which one conducts at a time. DG1 or DG2 alone has 12 drain contacts, 4 Via1 and 0.196 um2 of Metal2 on G (4.9 mA, 14.7 mA and 0.30 A/um2 at 58.9 mA). On RF, DS1 alone has 118 contacts and 105 Via1 (3.4 mA and 3.8 mA at 0.403 A), DS2 alone 168 contacts and 155 Via1 (3.2 mA and 3.5 mA at 0.538 A), and each reaches the pin through 1.76 um2 of the strap (0.31 A/um2 at 0.538 A). These one-device figures come from scratch copies of the GDS on commit 49c8050 with the other row's contacts removed, read by the same script.
 
-The parent's wiring must carry the same current to each pin. The last column gives the least width on the pin's layer and on TopMetal1 at 0.36 A/um2, and a via stack down to a pin needs as many cuts per level as the table's least, at 18.5 mA each (80 for 1.48 A). The tank inductors LT1 and LT2 and the wide top's line inductors are lumped models and are not drawn, so their wiring, which carries DP1's and DN1's whole current, belongs to the parent. esd_tanks' own wiring carries only CT's share, at most 12.7 mA for CT1 and 14.8 mA for CT2 (doc/hbm.rst), on 2 um of Metal5. The cells' layout figures are read at the typical thickness, and no electromigration or thermal model of a pulse is applied beyond the kit diode's rating. doc/notes/esd-current-path.rst gives the failing case and the fix.
+The parent's wiring must carry the same current to each pin. The last column gives the least width on the pin's layer and on TopMetal1 at 0.36 A/um2, and a via stack down to a pin needs as many cuts per level as the table's least, at 18.5 mA each (80 for 1.48 A). The tank inductors LT1 and LT2 and the wide top's line inductors are lumped models and are not drawn, so their wiring, which carries DP1's and DN1's whole current, belongs to the parent. esd_tanks' own wiring carries only CT's share, at most 5.8 mA for CT1 and 5.3 mA for CT2 (doc/hbm.rst), on 2 um of Metal5. The cells' layout figures are read at the typical thickness, and no electromigration or thermal model of a pulse is applied beyond the kit diode's rating. doc/notes/esd-current-path.rst gives the failing case and the fix.
 
 ## Open items and figures out of reach
 
