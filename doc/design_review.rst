@@ -220,5 +220,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - Trigger about 41 kohm, R3 25 kohm, M4 18 um.
      - ramp_current at ff_hot_wcs, signoff/rail_clamp.toml.
+   * - R45
+     - The datasheet's zap section gave the pad at 3.07 V and M1's gate at 1.78 V, from before the CDM pair and C3.
+     - low
+     - Figures from CI on bb59506.
+     - pad_peak rows, both tops. The gate figures are printed only.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.

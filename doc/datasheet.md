@@ -118,16 +118,16 @@ To use the model, load build/model/lerret_tank.osdi with `osdi` in .spiceinit, p
 
 ## ESD protection
 
-Under a positive zap to VSS the current flows through LT1 (CT1 carries the edge), DP1 forward, VDD and the rail clamp. A negative zap to VDD flows through the clamp, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 3.07 V at tt and 3.14 V at ss_cold.
+Under a positive zap to VSS the current flows from the pad to VDD through the CDM pair's diode to VDD and, beside it, through LT1 (CT1 carries the edge) and DP1 forward, then through the rail clamp to VSS. A negative zap to VDD flows through the clamp, then through the pair's diode from VSS and, beside it, DN1 and LT2. The 8 V pulse of 2 ns rise and 100 ns width from 50 ohm, with VDD floating and discharged, holds the pad at 2.07 V at tt and 2.18 V at ss_cold. The figures of this section come from the zap bench in `.ci/run` on a clean clone of commit bb59506, extracted, at the five corners.
 
 | figure under the zap | tt | worst, at corner |
 |---|---|---|
-| pad peak | 3.07 V | 3.14 V, ss_cold |
-| M1 gate peak | 1.78 V | 1.95 V, ss_cold |
-| clamp gate at 100 ns | 0.70 V | 0.63 V, ff_hot |
-| largest peak across a MIM capacitor (CEX) | 1.79 V | 1.98 V, ss_cold |
+| pad peak | 2.07 V | 2.18 V, ss_cold |
+| M1 gate peak | 1.65 V | 1.77 V, ss_cold |
+| clamp gate at 100 ns | 0.72 V | 0.64 V, ff_hot |
+| largest peak across a MIM capacitor (CEX) | 1.65 V | 1.78 V, ss_cold |
 
-M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.78 V at tt and 1.95 V at ss_cold (main run, extracted), against 2.89 V and 2.97 V before the secondary diodes were added (CI on commit 0798598, extracted). No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V.
+M1's gate follows the pad through CB during the edge until DG2, the secondary diode to VDD, holds it a diode drop above VDD. Its peak is 1.65 V at tt and 1.77 V at ss_cold. Before the secondary diodes were added, and before the CDM pair and the clamp's C3, it was 2.89 V and 2.97 V (CI on commit 0798598, extracted). No row of the specification covers this gate stress, and the 2 kV rows below hold it to 4.5 V. The plot below is from commit 58871c1, before the CDM pair and the clamp's C3, and does not show the present figures (see Open items).
 
 ![Pad and gate voltage under the zap](plots/zap.png)
 
@@ -306,7 +306,7 @@ With EN low while VDD ramps from 0 V in 1 us, M2's gate is held low through ENI 
 | EN rise to gate bias within 1 % of its operating point (own row, at most 1 us) | 585 ns | 909 ns, ss_cold |
 | clamp gate during the ramp | 0.06 V | 0.08 V, ss_cold |
 
-These come from the function bench on commit 920f8ab at the five corners, extracted, and the wide top reads the same to within 0.001 mA and 0.1 ns. At the crossing of fast devices, 85 C and 1.32 V with wcs passives the supply current's peak is 0.028 mA on both tops (see Crossings). With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml), and the IP sinks the reference's whole 100 uA (see Performance).
+These come from the function bench in `.ci/run` on a clean clone of commit bb59506, at the five corners, extracted, and the wide top reads the same to within 0.001 mA and 0.1 ns. At the crossing of fast devices, 85 C and 1.32 V with wcs passives the supply current's peak is 0.028 mA on both tops (see Crossings). With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml), and the IP sinks the reference's whole 100 uA (see Performance).
 
 A fast supply edge fires the rail clamp, and its hold then keeps it on for up to 2.2 us. The edge bench of signoff/rail_clamp.toml powers the clamp with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply. At every corner, the two crossings of that configuration included, the supply current last exceeds 1 mA by 2.20 us (ff_cold_wcs) and reads at most 0.007 mA at 8 us (ff_hot_wcs), the clamp's leakage (`signoff sim signoff/rail_clamp.toml edge` on commit 920f8ab, extracted). Through 0.5 ohm the clamp draws up to 0.59 A (ff_cold) in that time, so a stiff supply that powers the IP with a fast edge must allow for it.
 
@@ -339,7 +339,7 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 | gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.10 V, ss_cold | at most 1.2 V | 80 um2 |
 | gate_diodes | capacitance at G | 7.9 fF, ss_hot | at most 8 fF | |
 
-These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at two crossings, fast devices at 1.32 V with wcs passives at -40 C (ff_cold_wcs) and at 85 C (ff_hot_wcs), and come from `signoff sim signoff/rail_clamp.toml BENCH --corner CORNER` on commit 920f8ab at all seven corners, extracted. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
+These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at two crossings, fast devices at 1.32 V with wcs passives at -40 C (ff_cold_wcs) and at 85 C (ff_hot_wcs), and come from `.ci/run` on a clean clone of commit bb59506, which runs signoff/rail_clamp.toml at all seven corners, extracted. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
 
 CB in lna_core is four 57 um cap_cmim squares and each tank capacitor in esd_tanks two 31.8 um squares, because one MIM device may not exceed 5625 um2 (SG13G2 Layout Rules, MIM, rule MIM.g). signoff's DRC runs the kit's maximal deck beside the default one, and its MIM.g check reads no error on every cell (main run, build/signoff/CELL/drc/extra.log). The middle nodes CBM, CTM1 and CTM2 are labelled, so the 2 kV decks read each half on the extraction. The halves and their 150 kohm rhigh bleeds made lna_core grow from 9305 to 24750 um2 and esd_tanks from 1474 to 8351 um2.
 
