@@ -9,7 +9,8 @@ Xclamp vdd 0 rail_clamp
 
 .control
 save v(vdd)
-tran 1n 2u 0 1n uic
+* A 0.1 ns step resolves the 2 ns edge, which sets how far M4 lifts HOLD.
+tran 0.1n 2u 0 0.1n uic
 
 * ON-TIME
 * The clamp has let go once VDD rises above 2.6 V after its first 10 ns. The crossing is measured only

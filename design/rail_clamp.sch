@@ -16,16 +16,19 @@ lets the 192 um M3 conduct in weak
 inversion at fast, hot devices and
 turns the clamp on. M3 is 192 um, so
 that M1's gate follows a CDM edge. M4
-is 18 um so that it sets HOLD past M8
+is 30 um so that it sets HOLD past M8
 within the short trigger with VDD near
-0.67 V, where M3 holds it.} 20 440 0 0 0.2 0.2 {}
-T {R2 (about 1.7 Mohm) discharges C2
-(1.0 pF) from VDD once the detector
-has recovered. The hold ends about
-0.75 us after a 100 mA step at ff_hot,
-where rhigh is lowest, and the clamp
-lets go of a 10 ns power-up edge
-within 2.2 us at every corner.} 420 440 0 0 0.2 0.2 {}
+0.85 V, at ss, -40 C and bcs, and
+under a slower or weaker discharge.} 20 440 0 0 0.2 0.2 {}
+T {R2 (about 3.4 Mohm) discharges C2
+(0.5 pF) from VDD once the detector
+has recovered. The small C2 lets M4
+lift HOLD near VDD within the short
+pulse. The hold ends about 1.0 us
+after a 100 mA step at ff_hot, where
+rhigh is lowest, and the clamp lets
+go of a 10 ns power-up edge within
+2.5 us at every corner.} 420 440 0 0 0.2 0.2 {}
 T {M6 is the stronger half, so the trip
 is low and the hold long. M8 pulls
 HOLD back to VSS once RELEASE rises,
@@ -116,15 +119,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 220 0 0 {name=M4
 l=0.13u
-w=18u
-ng=3
+w=30u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rhigh.sym} 480 100 0 0 {name=R2
 w=0.5e-6
-l=20e-6
+l=40e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -133,8 +136,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 480 220 0 0 {name=C2
 model=cap_cmim
-w=25.8e-6
-l=25.8e-6
+w=18.2e-6
+l=18.2e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 100 0 0 {name=M5

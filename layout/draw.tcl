@@ -538,7 +538,7 @@ proc draw_esd_tanks {} {
 # it. M1 lies right of the row with its rails on Metal3, even source/drain strips to VSS and odd ones to VDD.
 # C1, R3, C2 and R2 stand in a band above the row and M1. The capacitors' Metal5 plates are joined, and one
 # Metal5 strap takes them to M1's VSS rail. A TopMetal1 trunk over each rail leads to its pin at the right end.
-# Most of M3 is one multi-finger device over the band, beside C3, on Metal4 risers from the row's tracks.
+# M3 is one multi-finger device over the band, beside C3, on Metal4 risers from the row's tracks.
 
 set clamp_fingers 150
 set clamp_finger 10.0
@@ -565,8 +565,8 @@ proc draw_rail_clamp {} {
         {m7 pmos 2 drive release VDD}
         {m4b pmos 6 hold trigger VDD}
         {m4c pmos 6 hold trigger VDD}
-        {m3a pmos 6 drive trigger VDD}
-        {m3b pmos 6 drive trigger VDD}
+        {m4d pmos 6 hold trigger VDD}
+        {m4e pmos 6 hold trigger VDD}
     }
     set tracks [draw_row $devices {VSS VDD release hold drive} {hold release trigger drive VSS}]
     draw_tracks $tracks -0.5
@@ -665,7 +665,7 @@ proc draw_rail_clamp {} {
     wire m5 1.0 [expr {$r3_x + 2.2}] [expr {$r3_y + $r3_end}] 33.5 [expr {$r3_y + $r3_end}]
 
     # C2, hold on its top plate
-    set c2_side 25.8
+    set c2_side 18.2
     set c2_x [expr {33.0 + $c2_side / 2.0 + 0.6}]
     set c2_y [expr {11.0 + $c2_side / 2.0 + 0.6}]
     place cap_cmim c2 $c2_x $c2_y [list w $c2_side l $c2_side]
@@ -674,13 +674,13 @@ proc draw_rail_clamp {} {
     wire m6 2.1 35.0 $hold_y 35.0 13.0
 
     # capacitor plates to M1's VSS rail
-    wire m5 1.0 25.0 30.0 34.0 30.0
+    wire m5 1.0 25.0 24.0 34.0 24.0
     place via plates_vss 50.0 -2.5 {metalbot metal3 metaltop metal5}
     wire m5 1.0 50.0 -2.5 50.0 11.5
 
     # R2, hold to VSS
     set r2_x 78.0
-    set r2_length 20.66    ;# 25 fingers need 0.66 um over the schematic's l for the extraction to report it
+    set r2_length 40.66    ;# 25 fingers need 0.66 um over the schematic's l for the extraction to report it
     set r2_end [expr {$r2_length / 2.0 + 0.48}]
     set r2_y [expr {10.5 + $r2_end}]
     set r2_last 11.76    ;# centre of the last finger, 25 fingers at 0.98 um
@@ -695,16 +695,16 @@ proc draw_rail_clamp {} {
     wire m4 0.3 $r2_vss_x [expr {$r2_y + $r2_end}] $r2_vss_x -2.5
     place via r2_rail $r2_vss_x -2.5 {metalbot metal3 metaltop metal4}
 
-    # M3's main part, over the band
-    # 30 fingers of 6 um beside the row's two make M3's 192 um. Even strips go to the VDD rail below the
-    # centre and odd ones to the drive rail above it, as in M1.
+    # M3, over the band
+    # 32 fingers of 6 um make M3's 192 um. Even strips go to the VDD rail below the centre and odd ones to
+    # the drive rail above it, as in M1.
     set m3_x 9.0
     set m3_y 44.5
-    set m3_fingers 30
+    set m3_fingers 32
     set m3_first [expr {$m3_x - 0.51 * $m3_fingers / 2.0}]
-    set m3_left [expr {$m3_x - 9.0}]
+    set m3_left [expr {$m3_x - 9.51}]
     place sg13_lv_pmos m3e $m3_x $m3_y [list w 6 l 0.13 nf $m3_fingers guard 0 conn_gates 1]
-    tap_ring nwell $m3_left [expr {$m3_y - 5.0}] [expr {$m3_x + 9.0}] [expr {$m3_y + 5.0}]
+    tap_ring nwell $m3_left [expr {$m3_y - 5.0}] [expr {$m3_x + 9.51}] [expr {$m3_y + 5.0}]
     rect m3 [expr {$m3_left - 0.2}] [expr {$m3_y - 2.5}] 22.7 [expr {$m3_y - 0.5}]
     rect m3 [expr {$m3_first - 0.3}] [expr {$m3_y + 0.5}] 24.8 [expr {$m3_y + 2.5}]
     for {set k 0} {$k <= $m3_fingers} {incr k} {
