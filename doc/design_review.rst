@@ -225,5 +225,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - Figures from CI on bb59506.
      - pad_peak rows, both tops. The gate figures are printed only.
+   * - R46
+     - clamp_on read 497 ns at ss, -40 C, bcs passives (hold bench, commit f25f101).
+     - low
+     - M4 30 um, C2 0.5 pF, R2 3.4 Mohm.
+     - clamp_on at ss_cold_bcs, signoff/rail_clamp.toml.
 
 Two remarks were not taken. One put LT1's DC resistance near 1 ohm, but the specification applies the Q of 10 at DC too, so 6.5 nH carries 10 ohm. The other suggested precharging VDD in the zap bench, which would change the specification's test condition, so the row's reason serves instead.

@@ -99,3 +99,5 @@ Supply power at tt is 8.15 mW, and 8.45 mW at worst over the 16 mismatch samples
 A scratch run of the 2 kV PS discharge into the whole extracted IP at tt (pad positive, VSS grounded, VDD floating, 600 ns) put VDD at 1.51 V peak and 0.80 V at 300 ns, against 4.56 V and 3.57 V with the old clamp. The pad still reached 16.0 V and M1's gate 12.6 V, which LT's series resistance and CB's coupling set, not the clamp. The run took 14 minutes of one core. The other discharge modes and corners were not run, nor the whole of signoff/lerret.toml.
 
 For the charged-device model M3 later grew to 192 um, M4 to 6 um and R3 fell to about 41 kohm, and C3 of 1 pF couples M1's gate to VDD (doc/notes/clamp-cdm-coupling.rst).
+
+M4 then grew to 18 um with the shorter trigger (doc/notes/clamp-ramp-hot-crossing.rst) and to 30 um, with C2 halved to about 0.5 pF and R2 doubled to about 3.4 Mohm, so that the hold also sets at slow, cold devices with bcs passives (doc/notes/clamp-hold-crossing.rst). The hold now ends about 1.0 us after a 100 mA step at ff_hot.

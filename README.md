@@ -36,19 +36,19 @@ The wide top replaces everything left of CB:
 
 ## Results
 
-Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit 200eb22 with an empty HOME, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 24 minutes on 8 cores (246 bench runs, 4735 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/.
+Every figure below comes from the extracted layout of every leaf cell that the bench instantiates, with lna_core's RF transistors merged back into multi-finger devices (doc/notes/rf-finger-extraction.rst), except IIP3 and the model agreement, which come from the behavioural model fitted to that extraction. They were printed by `.ci/run` on a clean clone of commit 200eb22 with an empty HOME, which runs `signoff run` on signoff/lerret.toml once for each top (`-D variant=tank` and `-D variant=wide`) and on each cell's signoff/CELL.toml through `make signoff`. Every configuration ends SIGNOFF PASS, and the run took about 24 minutes on 8 cores (246 bench runs, 4735 s of simulation). Each top's table is build/signoff/lerret-TOP/spec/table.md, and each bench's figures are in its run and post logs under build/signoff/lerret-TOP/spec/. The rail clamp's hold was then strengthened (doc/notes/clamp-hold-crossing.rst), which changed the netlist's device order and so the mismatch draws: the two rows over mismatch samples come from `signoff sim signoff/lerret.toml BENCH -D variant=TOP` on commit b3d60de (rf at tt, power at all corners, each with its 16 samples).
 
 | row of the specification | bench | tank, tt | tank, worst | wide, tt | wide, worst | limit |
 |---|---|---|---|---|---|---|
 | gain against the available voltage, worst of 2.40 to 2.48 GHz | rf | 19.25 dB | 18.50 dB, ff_hot | 19.41 dB | 18.70 dB, ff_hot | at least 14 dB |
 | noise figure at the pad, worst of band | rf | 3.03 dB | 3.61 dB, ff_hot | 2.85 dB | 3.38 dB, ss_hot | at most 4.0 dB (stretch 3.0 dB at tt) |
 | S11, worst of band | rf | -17.4 dB | -16.2 dB, ff_cold | -19.7 dB | -16.5 dB, ff_cold | at most -8 dB |
-| gain over 16 mismatch samples | rf | 18.94 to 19.53 dB | 18.94 dB, sample 5 | 19.29 to 19.70 dB | 19.29 dB, sample 7 | at least 14 dB |
+| gain over 16 mismatch samples | rf | 19.15 to 19.54 dB | 19.15 dB, sample 1 | 19.26 to 19.65 dB | 19.26 dB, sample 6 | at least 14 dB |
 | least mu, 0.1 to 10 GHz | stability | 1.62 | 1.58, ss_cold | 1.63 | 1.59, ss_cold | at least 1.0 |
 | ESD network loss, worst of band | esd | 0.35 dB | 0.46 dB, ff_hot | 0.33 dB | 0.34 dB, ss_hot | at most 1.0 dB |
 | ESD diode junctions, all together, wiring excluded | esd | 853 fF | 757 fF, ff_cold | 851 fF | 749 fF, ff_cold | at least 600 fF |
 | pad peak under the 8 V zap | zap | 2.07 V | 2.18 V, ss_cold | 1.87 V | 1.93 V, ss_cold | at most 4.5 V |
-| supply power, enabled | power | 8.14 mW | 8.43 mW, mismatch sample 16 | 8.14 mW | 8.51 mW, mismatch sample 4 | at most 10 mW at tt |
+| supply power, enabled | power | 8.14 mW | 8.28 mW, mismatch sample 13 | 8.14 mW | 8.28 mW, mismatch sample 8 | at most 10 mW at tt |
 | tone gain from power-up and enable, -40 dBm | function | 19.27 dB | 18.52 dB, ff_hot | 19.43 dB | 18.72 dB, ff_hot | at least 14 dB |
 | IIP3, model | model | -3.27 dBm | | -3.43 dBm | | at least -12 dBm at tt |
 | model gain against the transistors' at 2.45 GHz | model | 0.025 dB | 0.026 dB, ss_hot | 0.028 dB | 0.033 dB, ff_hot | at most 0.5 dB |
@@ -68,17 +68,17 @@ Beyond the specification, the project holds a 2 kV human-body-model discharge (1
 
 With the CDM pair on its pad, the tank top's pad reaches at most 7.53 V (PS at ss_hot) where it reached 17.5 to 20.2 V before, and the wide top's 5.98 V. The pad is printed but not bound, because the kit's MOS junctions have no breakdown or snapback and turn linear above IMAX. The idle gate-tied diode's oxide sees its drain, 7.53 V on the tank top and 5.98 V on the wide top, which no run can judge against silicon, and signoff/pending keeps that open (see the datasheet).
 
-A 500 V charged-device discharge runs in both polarities at every corner on both tops (benches/cdm_source.spice, doc/cdm.rst from `make cdm` on commit 200eb22). The die's 6.8 pF to the field plate is split between the rails, and RFIN is touched. The own rows hold M1's gate to source and VDD to VSS to 4.5 V and every MIM to 15 V.
+A 500 V charged-device discharge runs in both polarities at every corner on both tops (benches/cdm_source.spice, doc/cdm.rst from `make cdm` on commit b3d60de). The die's 6.8 pF to the field plate is split between the rails, and RFIN is touched. The own rows hold M1's gate to source and VDD to VSS to 4.5 V and every MIM to 15 V.
 
 | own row, 500 V CDM | tank, worst | wide, worst | limit |
 |---|---|---|---|
 | M1's gate to source | 4.06 V, die negative at ss_hot | 4.40 V, die negative at ss_hot | at most 4.5 V |
-| VDD to VSS | 2.94 V, die positive at ss_hot | 3.21 V, die positive at ss_hot | at most 4.5 V |
+| VDD to VSS | 2.93 V, die positive at ss_hot | 3.21 V, die positive at ss_hot | at most 4.5 V |
 | largest peak across any MIM capacitor | 8.78 V, die negative at ff_cold | 4.40 V, die negative at ss_hot | at most 15 V |
 
-The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes, rail_clamp and cdm_diodes from the GDS, and `make test` fails if one is over. All are within the limits at the currents of `make hbm` on commit 200eb22 (datasheet, Layout). No path is held at the CDM peak, for which the kit gives no rating.
+The drawn metal that carries the discharge is held to the kit's own 2 kV pad diode, at most 0.36 A per um2 of metal cross-section, 5.8 mA per contact and 18.5 mA per via cut, at each terminal's peak from `make hbm`. layout/esd_paths.py reads every terminal of esd_diodes, esd_section, gate_diodes, rail_clamp and cdm_diodes from the GDS, and `make test` fails if one is over. All are within the limits at the currents of `make hbm` on commit b3d60de (datasheet, Layout). No path is held at the CDM peak, for which the kit gives no rating.
 
-The datasheet offers every trim code, so four own rows hold the supply power at each code to 10 mW at tt. It reads 7.82 to 8.99 mW on both tops, the most at code 11 (`signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144 and the CI run on 81d3c33, extracted). Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.26 uA (wide top, ff_hot, limit 10 uA, power bench on commit 920f8ab), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.20 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us, edge bench on commit 920f8ab). Its ramp row holds the clamp's current during a 1 us supply ramp to 0.05 mA at seven corners, two of them crossings of fast devices at 1.32 V with wcs passives, at -40 C and 85 C; the worst is 0.027 mA at 85 C (doc/notes/clamp-ramp-hot-crossing.rst).
+The datasheet offers every trim code, so four own rows hold the supply power at each code to 10 mW at tt. It reads 7.82 to 8.99 mW on both tops, the most at code 11 (`signoff sim signoff/lerret.toml trim --corner tt` on commit f8db144 and the CI run on 81d3c33, extracted). Three more own rows hold the IP beyond the specification. The disabled VDD current is at most 7.30 uA (wide top, ff_hot, limit 10 uA, power bench on commit b3d60de), most of it the rail clamp's leakage, while the IP still sinks IREF's 100 uA. M1's gate settles within 1 % of its operating point 909 ns after EN at worst (ss_cold, limit 1 us). The rail clamp lets go within 2.43 us of a 10 ns power-up edge through 0.5, 10 or 20 ohm or from a 20 mA limited supply, at every corner of signoff/rail_clamp.toml (limit 5 us, edge bench on commit b3d60de). That configuration runs the clamp's rows at eight corners, three of them crossings: fast devices at 1.32 V with wcs passives, at -40 C and 85 C, where the ramp row reads 0.027 mA at worst (85 C, doc/notes/clamp-ramp-hot-crossing.rst), and slow devices at -40 C with bcs passives, where the detector's pulse is shortest and the hold under a 100 mA step lasts 1241 ns against 500 ns (doc/notes/clamp-hold-crossing.rst).
 
 doc/datasheet.md gives the pins, the operating conditions, the margins, the trim codes, the noise budget, the 2 kV figures by mode, the ESD current paths in the layout, the three ESD networks side by side, the wide top, the Touchstone views, the changes from the 0.25 um original and the plots.
 

@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. `.ci/run` on a clean clone of commit 200eb22, with that change, ended SIGNOFF PASS on every configuration and printed every row of both performance tables as they are given here. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. `.ci/run` on a clean clone of commit 200eb22, with that change, ended SIGNOFF PASS on every configuration and printed every row of both performance tables as they are given here, except the disabled current and the rows over mismatch samples. The clamp's M4 was then widened to 30 um and its C2 halved (doc/notes/clamp-hold-crossing.rst). That moved the disabled current and, through the new device order, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH -D variant=TOP` on commit b3d60de (power at all five corners with its 16 samples, rf at tt with its 16 samples), and by at most 0.01 V the 2 kV and CDM records, which are given from `make hbm` and `make cdm` on that commit. The zap and function benches on that commit, at all five corners on both tops, print the figures that the tables give. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -41,14 +41,14 @@ Gain is |v(OUT)| over the source's available voltage, half its EMF. Band figures
 | insertion loss of the ESD network alone | at most 1.0 dB | 0.35 dB | 0.46 dB, ff_hot | 0.54 dB | extracted, esd bench |
 | ESD diode junctions at the pad's DC bias, wiring excluded, CDM pair included | at least 600 fF | 853 fF | 757 fF, ff_cold | 157 fF | extracted, esd bench |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 2.07 V | 2.18 V, ss_cold | 2.32 V | extracted, zap bench |
-| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.43 mW, mismatch sample 16 | 1.57 mW | extracted, power bench |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.28 mW, mismatch sample 13 | 1.72 mW | extracted, power bench |
 | supply power at each trim code (own rows) | at most 10 mW at tt | 7.82 to 8.99 mW | 8.99 mW, code 11 | 1.01 mW | extracted, trim bench (operating point) |
 | IIP3 | at least -12 dBm at tt | -3.27 dBm | | 8.73 dB | model, model bench |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.025 dB | 0.026 dB, ss_hot | 0.47 dB | model against extracted, model bench |
-| gain over 16 mismatch samples | at least 14 dB | 18.94 to 19.53 dB | 18.94 dB, sample 5 | 4.94 dB | extracted, rf bench |
+| gain over 16 mismatch samples | at least 14 dB | 19.15 to 19.54 dB | 19.15 dB, sample 1 | 5.15 dB | extracted, rf bench |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.62 | 1.58, ss_cold | 0.58 | extracted, stability bench |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.27 dB | 18.52 dB, ff_hot | 4.52 dB | extracted, function bench (transient) |
-| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.24 uA, ff_hot | 2.76 uA | extracted, power bench |
+| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.28 uA, ff_hot | 2.72 uA | extracted, power bench |
 | EN to M1's gate within 1 % of its operating point (own row) | at most 1 us | 585 ns | 909 ns, ss_cold | 91 ns | extracted, function bench (transient) |
 
 Every row is met at every corner it is held at, except the stretch noise figure, which gates nothing and stays in signoff/pending. The trim-code power rows and the last two rows are the project's own. The IIP3 row is judged on the model, which reads 5.8 dB lower than a two-tone of the transistors (see Linearity), so its margin is conservative.
@@ -61,11 +61,11 @@ The power row counts VDD and IREF with the IP enabled. With EN low, the power be
 |---|---|---|---|
 | tt | 0.11 uA | 0.10 uA | 99.9 uA |
 | ss_cold | 0.4 nA | 0.2 nA | 99.9 uA |
-| ss_hot | 0.14 uA | 0.12 uA | 99.9 uA |
+| ss_hot | 0.14 uA | 0.13 uA | 99.9 uA |
 | ff_cold | 0.03 uA | 0.03 uA | 99.9 uA |
-| ff_hot | 7.24 uA | 6.98 uA | 99.9 uA |
+| ff_hot | 7.28 uA | 7.02 uA | 99.9 uA |
 
-These come from the power bench on commit 920f8ab (extracted), and the wide top reads the same to within 0.02 uA. With EN low the IP still sinks the whole of IREF to VSS, so the 100 uA reference must be switched off together with EN wherever the disabled current matters.
+These come from the power bench on commit b3d60de (`signoff sim signoff/lerret.toml power -D variant=TOP`, extracted), and the wide top reads the same to within 0.02 uA. With EN low the IP still sinks the whole of IREF to VSS, so the 100 uA reference must be switched off together with EN wherever the disabled current matters.
 
 ![Gain, noise figure and S11 from 2.3 to 2.6 GHz](plots/rf_sweep.png)
 
@@ -135,18 +135,18 @@ M1's gate follows the pad through CB during the edge until DG2, the secondary di
 
 The specification's only ESD row is the 8 V pulse from 50 ohm. We also discharge a 2 kV human-body-model source into the unpowered part in five modes: 100 pF through 1.5 kohm and 7.5 uH, with 1 pF at the pin (benches/hbm_source.spice). A tester may deliver anywhere in the standard's 1.20 to 1.48 A window for 2 kV, so every 2 kV deck charges the network to 2425 V, which gives 1.48 A peak into a short with 8.6 ns of rise and 150 ns of decay. tests/test_hbm.py holds that setting and the 2000 V one (1.22 A) to the standard's waveform. Unused pins float through 1 Gohm and every node starts at 0 V.
 
-Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. Each diode's drains hold two contact columns for the discharge, and together they add 7.9 fF at the gate at ss_hot (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.48 A with VDD at 2.05 V at worst because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 1.7 Mohm timer (doc/notes/rail-clamp-hbm.rst).
+Two parts carry the discharge. gate_diodes puts a gate-tied NMOS (DG1) and PMOS (DG2) of four 1 um devices each between M1's gate and the rails, behind Lg, so the gate stays within about 1.1 V of the rails. Each diode's drains hold two contact columns for the discharge, and together they add 7.9 fF at the gate at ss_hot (doc/notes/gate-diodes.rst). The rail clamp has a 1500 um BigFET, which carries 1.48 A with VDD at 2.05 V at worst because its gate is driven to VDD, and a hold that keeps it on for over a microsecond after the 100 ns detector has recovered, released by its own 3.4 Mohm timer (doc/notes/rail-clamp-hbm.rst, doc/notes/clamp-hold-crossing.rst).
 
 Since the CDM pair (below) sits on the pad with no inductor before it, it carries most of a 2 kV discharge beside the tanks. Its 4 kV cells' series resistance (2.9 ohm for DN, 4.1 ohm for DP) is lower than LT's 9.7 ohm with a tank diode, so the pad falls from 17.5 to 20.2 V before the pair to at most 7.53 V, and the tank diodes carry at most 0.43 A.
 
-The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every gate-tied ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit 200eb22, extracted), worst of the five corners:
+The project's own rows hold M1's gate to source and VDD to VSS to 4.5 V in every mode, every gate-tied ESD and secondary diode to 23 mA per um of drain perimeter, which the kit's 2 kV pad diode (diodevdd_2kv, 1.33 A on 58 um) carries, and the largest peak across any MIM capacitor to 15 V. PS and ND run at every corner in CI and NS, PD and the rail mode at tt. `make hbm` runs every mode at every corner. The figures below are from doc/hbm.rst (`make hbm` on commit b3d60de, extracted), worst of the five corners:
 
 | mode | M1 gate to source | VDD to VSS | pad | largest MIM | idle diode's oxide | largest current per um |
 |---|---|---|---|---|---|---|
 | PS, pad positive to VSS | 2.81 V, ss_hot | 2.04 V, ss_hot | 7.53 V, ss_hot | 2.81 V, ss_hot | 7.53 V, ss_hot | 1.85 mA/um, DG1 or DG2, ss_cold |
 | NS, pad negative to VSS | 1.16 V, ss_cold | 0.64 V, ss_cold | 4.46 V, ss_cold | 2.05 V, ff_cold | 4.30 V, ff_hot | 2.20 mA/um, DN1, ss_cold |
-| PD, pad positive to VDD | 0.67 V, ff_cold | 0.63 V, ss_cold | 5.50 V, tt | 2.47 V, ff_hot | 5.23 V, ff_hot | 1.78 mA/um, DP1, ss_cold |
-| ND, pad negative to VDD | 1.23 V, ss_cold | 2.04 V, ss_hot | 6.47 V, ss_hot | 2.06 V, ff_cold | 6.47 V, ss_hot | 2.20 mA/um, DN1, ss_cold |
+| PD, pad positive to VDD | 0.67 V, ff_cold | 0.62 V, ss_cold | 5.50 V, tt | 2.47 V, ff_hot | 5.23 V, ff_hot | 1.78 mA/um, DP1, ss_cold |
+| ND, pad negative to VDD | 1.23 V, ss_cold | 2.05 V, ss_hot | 6.47 V, ss_hot | 2.06 V, ff_cold | 6.47 V, ss_hot | 2.20 mA/um, DN1, ss_cold |
 | rail, VDD positive to VSS | 0.38 V, ss_cold | 2.05 V, ss_hot | 0.44 V, ss_hot | 2.05 V, ss_hot | 1.87 V, ss_hot | 0.27 mA/um, DG1 or DG2, ss_cold |
 | row | at most 4.5 V | at most 4.5 V | printed only | at most 15 V | printed only | at most 23 mA/um |
 
@@ -173,14 +173,14 @@ The rail clamp must move one rail's share of the charge within about 100 ps. C3,
 | figure, 500 V CDM | tank, worst | wide, worst | limit |
 |---|---|---|---|
 | M1 gate to source | 4.06 V, die negative, ss_hot | 4.40 V, die negative, ss_hot | at most 4.5 V |
-| VDD to VSS | 2.94 V, die positive, ss_hot | 3.21 V, die positive, ss_hot | at most 4.5 V |
+| VDD to VSS | 2.93 V, die positive, ss_hot | 3.21 V, die positive, ss_hot | at most 4.5 V |
 | largest MIM | 8.78 V, die negative, ff_cold | 4.40 V (CEX), die negative, ss_hot | at most 15 V |
 | pad | 17.3 V, die negative, ss_hot | 34.3 V, die negative, ss_hot | printed only |
 | discharge peak | 5.62 A | 5.60 A | printed only |
 | idle diode's oxide | 17.62 V (DP1), ff_hot | 35.42 V (the pad's DS2), ss_hot | printed only |
 | current per um | 48.3 mA/um, CDM pair, bound | 175 mA/um, the pad's DS1 | printed only |
 
-These come from doc/cdm.rst (`make cdm` on commit 200eb22, extracted), which tables both polarities at every corner. On the wide top the half section on the pad takes the discharge, 3.5 A, and its IMAX-limited model puts the pad at 34 V. The rows hold there, with 0.10 V to spare at ss_hot in M1's gate to source, but its drain current is far beyond any rating of the kit, and the wide top has no CDM pair. The kit's 4 kV cells also carry about 12 mA per anode contact at the CDM peak, twice the 2 kV diode's HBM figure that the layout is held to, and the kit gives no rating for a 1 ns pulse. Both stay open in signoff/pending.
+These come from doc/cdm.rst (`make cdm` on commit b3d60de, extracted), which tables both polarities at every corner. On the wide top the half section on the pad takes the discharge, 3.5 A, and its IMAX-limited model puts the pad at 34 V. The rows hold there, with 0.10 V to spare at ss_hot in M1's gate to source, but its drain current is far beyond any rating of the kit, and the wide top has no CDM pair. The kit's 4 kV cells also carry about 12 mA per anode contact at the CDM peak, twice the 2 kV diode's HBM figure that the layout is held to, and the kit gives no rating for a 1 ns pulse. Both stay open in signoff/pending.
 
 ### Three ESD networks
 
@@ -243,13 +243,13 @@ The junction figures come from signoff/esd_section.toml (extracted, main run). T
 | insertion loss of the distributed line in band | at most 1.0 dB | 0.33 dB | 0.34 dB, ss_hot | 0.66 dB |
 | drain junctions of the eight sections, wiring excluded | at least 600 fF | 851 fF | 749 fF, ff_cold | 149 fF |
 | peak pad voltage under the 8 V zap | at most 4.5 V | 1.87 V | 1.93 V, ss_cold | 2.57 V |
-| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.51 mW, mismatch sample 4 | 1.49 mW |
+| supply power, enabled | at most 10 mW at tt | 8.14 mW | 8.28 mW, mismatch sample 8 | 1.72 mW |
 | IIP3 | at least -12 dBm at tt | -3.43 dBm | | 8.57 dB |
 | model gain against the transistors' at 2.45 GHz | at most 0.5 dB | 0.028 dB | 0.033 dB, ff_hot | 0.47 dB |
-| gain over 16 mismatch samples | at least 14 dB | 19.29 to 19.70 dB | 19.29 dB, sample 7 | 5.29 dB |
+| gain over 16 mismatch samples | at least 14 dB | 19.26 to 19.65 dB | 19.26 dB, sample 6 | 5.26 dB |
 | least stability factor mu, 0.1 to 10 GHz | at least 1.0 | 1.63 | 1.59, ss_cold | 0.59 |
 | tone gain from power-up and enable, -40 dBm | at least 14 dB | 19.43 dB | 18.72 dB, ff_hot | 4.72 dB |
-| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.26 uA, ff_hot | 2.74 uA |
+| disabled VDD current (own row) | at most 10 uA | 0.11 uA | 7.30 uA, ff_hot | 2.70 uA |
 | EN to M1's gate within 1 % of its operating point (own row) | at most 1 us | 585 ns | 909 ns, ss_cold | 91 ns |
 | line loss alone, 0.1 to 10 GHz (own row) | at most 1.0 dB | 0.40 dB | 0.42 dB, ss_hot | 0.58 dB |
 | line S11 alone, 0.1 to 10 GHz (own row) | at most -10 dB | -27.8 dB | -21.1 dB, ff_cold | 11.1 dB |
@@ -258,7 +258,7 @@ Every figure is from the main run, extracted, except IIP3 and the model's agreem
 
 ### 2 kV human-body model
 
-The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit 200eb22, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
+The wide top runs PS and ND at tt in CI, and `make hbm` runs both at every corner (doc/hbm.rst, `make hbm` on commit b3d60de, extracted). The source, at 1.48 A into a short, the rows and the limits are the tank top's.
 
 | mode | M1 gate to source | VDD to VSS | pad | largest MIM | worst section, per um | pad's half section | DG1 or DG2 |
 |---|---|---|---|---|---|---|---|
@@ -308,13 +308,15 @@ With EN low while VDD ramps from 0 V in 1 us, M2's gate is held low through ENI 
 
 These come from the function bench in `.ci/run` on a clean clone of commit bb59506, at the five corners, extracted, and the wide top reads the same to within 0.001 mA and 0.1 ns. At the crossing of fast devices, 85 C and 1.32 V with wcs passives the supply current's peak is 0.028 mA on both tops (see Crossings). With EN low the IREF pin stays under 0.13 V at every corner (enable_off bench of signoff/enable_ctl.toml), and the IP sinks the reference's whole 100 uA (see Performance).
 
-A fast supply edge fires the rail clamp, and its hold then keeps it on for up to 2.2 us. The edge bench of signoff/rail_clamp.toml powers the clamp with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply. At every corner, the two crossings of that configuration included, the supply current last exceeds 1 mA by 2.20 us (ff_cold_wcs) and reads at most 0.007 mA at 8 us (ff_hot_wcs), the clamp's leakage (`signoff sim signoff/rail_clamp.toml edge` on commit 920f8ab, extracted). Through 0.5 ohm the clamp draws up to 0.59 A (ff_cold) in that time, so a stiff supply that powers the IP with a fast edge must allow for it.
+A fast supply edge fires the rail clamp, and its hold then keeps it on for up to 2.4 us. The edge bench of signoff/rail_clamp.toml powers the clamp with a 10 ns edge through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply. At every corner, the three crossings of that configuration included, the supply current last exceeds 1 mA by 2.43 us (ff_cold_wcs) and reads at most 0.007 mA at 8 us (ff_hot_wcs), the clamp's leakage (`signoff sim signoff/rail_clamp.toml edge` on commit b3d60de, extracted). Through 0.5 ohm the clamp draws up to 0.59 A (ff_cold) in that time, so a stiff supply that powers the IP with a fast edge must allow for it.
 
 ## Crossings
 
 Before the CDM pair, the clamp's C3 and the 1.5 Mohm bleed, we ran the whole circuit's benches on both tops, and each cell's own benches, once outside CI at three crossings of the ranges that the corners do not cover: slow and cold with bcs passives, fast and hot at 1.08 V, and fast and cold at 1.32 V with wcs passives (`make crossings` on commit 58871c1, extracted, doc/crossings.rst). Every row holds there on both tops, the 2 kV rows, the line's own rows and the cells' own rows included. The noise figure reaches 3.58 dB on the tank top and 3.33 dB on the wide top at fast, hot and 1.08 V, the supply power 9.24 mW at fast, cold, 1.32 V and wcs, and the model stays within 0.033 dB of the transistors' gain, with an IIP3 of -4.6 dBm at worst. Under 2 kV, M1's gate to source reaches 2.72 V (tank, PS, slow, cold, bcs), VDD to VSS 1.81 V and the largest MIM stress 8.86 V (tank, NS, fast, hot, 1.08 V). The line's S11 alone is -21.1 dB at worst, each esd_section keeps 98.7 fF of junction and each tank capacitor 682 fF, and the gate diodes put at most 7.77 fF at G. The last crossing first turned the rail clamp on during power-up, drawing 151 mA. The trigger was shortened, and signoff/rail_clamp.toml now holds the crossing as a sixth corner with a row on the clamp's ramp current (doc/notes/clamp-trigger-crossing.rst).
 
-After the CDM repair made the clamp's inverter PMOS 192 um, a fourth crossing, fast devices at 85 C and 1.32 V with wcs passives, turned the clamp on during the 1 us ramp: the clamp alone drew 6.98 mA against its 0.05 mA row (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 96a9f4c, extracted). Its trigger is now about 41 kohm and its M4 18 um, and signoff/rail_clamp.toml holds the crossing as a seventh corner, where the ramp row reads 0.027 mA (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 920f8ab, extracted; doc/notes/clamp-ramp-hot-crossing.rst). At that crossing the function bench on both tops (a scratch copy of signoff/lerret.toml with the corner added, same commit, extracted) reads a supply current peak of 0.028 mA with EN low during the ramp, a tone gain of 19.25 dB (tank) and 19.39 dB (wide) and EN to M1's gate within 1 % in 692 ns. The other benches were not run at this crossing.
+After the CDM repair made the clamp's inverter PMOS 192 um, a fourth crossing, fast devices at 85 C and 1.32 V with wcs passives, turned the clamp on during the 1 us ramp: the clamp alone drew 6.98 mA against its 0.05 mA row (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 96a9f4c, extracted). Its trigger was shortened to about 41 kohm and its M4 widened to 18 um, and signoff/rail_clamp.toml holds the crossing as a seventh corner, where the ramp row reads 0.027 mA (`signoff sim signoff/rail_clamp.toml ramp --corner ff_hot_wcs` on commit 920f8ab, extracted; doc/notes/clamp-ramp-hot-crossing.rst). At that crossing the function bench on both tops (a scratch copy of signoff/lerret.toml with the corner added, same commit, extracted) reads a supply current peak of 0.028 mA with EN low during the ramp, a tone gain of 19.25 dB (tank) and 19.39 dB (wide) and EN to M1's gate within 1 % in 692 ns. The other benches were not run at this crossing.
+
+The first crossing, slow devices at -40 C with bcs passives, later cut the clamp's hold short. Under the hold bench's 100 mA step VDD rose past 2.6 V after 496.8 ns, against the clamp_on row's 500 ns, and with a 3 ns edge after 152 ns (`signoff sim signoff/rail_clamp.toml hold --corner ss_cold_bcs` on commit f25f101 with the crossing added, extracted). The bcs trigger gives the detector its shortest pulse there, and slow, cold devices give M4 the least current. M4 is now 30 um and C2 0.5 pF, with R2 about 3.4 Mohm, and signoff/rail_clamp.toml holds the crossing as an eighth corner, where clamp_on reads 1241 ns and every other row of the cell holds (`signoff sim signoff/rail_clamp.toml BENCH` on commit b3d60de, extracted; doc/notes/clamp-hold-crossing.rst). A weak discharge through the 2 kV network into the unpowered tank top, pad positive to VSS, sets the hold at that crossing from about 65 V up, and VDD then stays under 0.97 V. Under that the detector alone paces VDD, to at most 3.90 V at 55 V on both tops, under the 4.5 V of the 2 kV rows. At the five corners VDD stays under 0.85 V from 50 to 250 V, and at ss_cold the hold does not set from 20 to 40 V, where VDD reaches at most 2.56 V (scratch copies of the hbm_ps decks on the same commit, extracted). The other benches were not run at this crossing after the change.
 
 ## Layout
 
@@ -327,11 +329,11 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 | esd_diodes | drain junctions of DN1 and DP1 | 682 fF, ff_cold | at least 600 fF | 3291 um2 |
 | esd_section | drain junctions of DS1 and DS2 | 98.7 fF, ff_cold | at least 75 fF | 382 um2 |
 | esd_tanks | CT1 and CT2 at 2.44 GHz, each two halves in series | 682 fF, ff_cold | 675 to 869 fF | 8351 um2 |
-| rail_clamp | VDD with 100 mA stepped in | 0.82 V, ss_cold | at most 2.6 V | 8708 um2 |
+| rail_clamp | VDD with 100 mA stepped in | 0.85 V, ss_cold_bcs | at most 2.6 V | 8708 um2 |
 | rail_clamp | clamp current in a 1 us ramp | 0.027 mA, ff_hot_wcs | at most 0.05 mA | |
 | rail_clamp | VDD under a 2 kV discharge (1.48 A) into the clamp alone | 2.05 V, ss_hot | at most 3.5 V | |
-| rail_clamp | time on under a 100 mA step | 925 ns, ff_hot | at least 500 ns | |
-| rail_clamp | last time over 1 mA after a 10 ns power-up edge, four supplies | 2.20 us, ff_cold_wcs | at most 5 us | |
+| rail_clamp | time on under a 100 mA step | 1178 ns, ff_hot | at least 500 ns | |
+| rail_clamp | last time over 1 mA after a 10 ns power-up edge, four supplies | 2.43 us, ff_cold_wcs | at most 5 us | |
 | rail_clamp | supply current 8 us after that edge | 0.007 mA, ff_hot_wcs | at most 0.05 mA | |
 | lna_core | core gain at 2.45 GHz | 19.43 dB, ff_hot | at least 15 dB | 24750 um2 |
 | bias_mirror | M1 copy current at code 01 | 6.37 to 7.05 mA | 5 to 8.2 mA | 3004 um2 |
@@ -339,7 +341,7 @@ The eight leaf cells are drawn by layout/draw.tcl with the kit's Magic generator
 | gate_diodes | forward drop of DG1 and DG2 at 30 mA | 1.10 V, ss_cold | at most 1.2 V | 80 um2 |
 | gate_diodes | capacitance at G | 7.9 fF, ss_hot | at most 8 fF | |
 
-These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at two crossings, fast devices at 1.32 V with wcs passives at -40 C (ff_cold_wcs) and at 85 C (ff_hot_wcs), and come from `.ci/run` on a clean clone of commit bb59506, which runs signoff/rail_clamp.toml at all seven corners, extracted. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
+These limits are the project's own, set from the whole circuit's budgets. The rail_clamp rows also run at three crossings, fast devices at 1.32 V with wcs passives at -40 C (ff_cold_wcs) and at 85 C (ff_hot_wcs), and slow devices at 1.08 V and -40 C with bcs passives (ss_cold_bcs), and come from `signoff sim signoff/rail_clamp.toml BENCH` on commit b3d60de at all eight corners, extracted. The edge rows power four clamps through 0.5, 10 and 20 ohm and from a 20 mA current-limited supply for 8 us, so a clamp that latches or fires again fails them (doc/notes/rail-clamp-hbm.rst).
 
 CB in lna_core is four 57 um cap_cmim squares and each tank capacitor in esd_tanks two 31.8 um squares, because one MIM device may not exceed 5625 um2 (SG13G2 Layout Rules, MIM, rule MIM.g). signoff's DRC runs the kit's maximal deck beside the default one, and its MIM.g check reads no error on every cell (main run, build/signoff/CELL/drc/extra.log). The middle nodes CBM, CTM1 and CTM2 are labelled, so the 2 kV decks read each half on the extraction. The halves and their 150 kohm rhigh bleeds made lna_core grow from 9305 to 24750 um2 and esd_tanks from 1474 to 8351 um2.
 
@@ -364,7 +366,7 @@ layout/esd_paths.py reads each cell's GDS with KLayout and follows each terminal
 | rail_clamp VSS | 1.480 A, the discharge, rail ff_cold | 2889, 0.51 mA | Via1 1830, Via2 689, Via3 and Via4 1232, TopVia1 255 | 7.36 um2 of TopMetal1, 0.201 A/um2 | 1.0 x 3.68 um, TopMetal1 | TopMetal1 2.06 um |
 | limit | | at most 5.8 mA | at most 18.5 mA | at most 0.36 A/um2 | | |
 
-The figures are from `make esd-paths` on commit 49c8050, before the CDM pair. With the pair on the pad, `make hbm` on commit 200eb22 puts at most 0.43 A through esd_diodes' AP and VDD, 0.32 A through KN and VSS and 12.9 mA through gate_diodes, and every terminal stays within the limits in CI (tests/test_esd_paths.py). cdm_diodes is held at the whole 2 kV discharge, 1.48 A, which bounds its share: 1.23 mA per contact and 0.113 A/um2 on VDD and VSS. The script shares each terminal's current evenly over its contacts and puts the whole current through the least cross-section. A DC operating point of DN1 and DP1 at tt (scratch deck) passes 5 % of DN1's current and 2 % of DP1's through their sources, so the body taps carry nearly all of it and the share over the taps is fair. Some terminals serve two devices of which one conducts at a time. DG1 or DG2 alone has 12 drain contacts, 4 Via1 and 0.196 um2 of Metal2 on G (4.9 mA, 14.7 mA and 0.30 A/um2 at 58.9 mA). On RF, DS1 alone has 118 contacts and 105 Via1 (3.4 mA and 3.8 mA at 0.403 A), DS2 alone 168 contacts and 155 Via1 (3.2 mA and 3.5 mA at 0.538 A), and each reaches the pin through 1.76 um2 of the strap (0.31 A/um2 at 0.538 A). These one-device figures come from scratch copies of the GDS on commit 49c8050 with the other row's contacts removed, read by the same script.
+The figures are from `make esd-paths` on commit 49c8050, before the CDM pair. With the pair on the pad, `make hbm` on commit b3d60de puts at most 0.43 A through esd_diodes' AP and VDD, 0.32 A through KN and VSS and 12.9 mA through gate_diodes, and every terminal stays within the limits in CI (tests/test_esd_paths.py). cdm_diodes is held at the whole 2 kV discharge, 1.48 A, which bounds its share: 1.23 mA per contact and 0.113 A/um2 on VDD and VSS. The script shares each terminal's current evenly over its contacts and puts the whole current through the least cross-section. A DC operating point of DN1 and DP1 at tt (scratch deck) passes 5 % of DN1's current and 2 % of DP1's through their sources, so the body taps carry nearly all of it and the share over the taps is fair. Some terminals serve two devices of which one conducts at a time. DG1 or DG2 alone has 12 drain contacts, 4 Via1 and 0.196 um2 of Metal2 on G (4.9 mA, 14.7 mA and 0.30 A/um2 at 58.9 mA). On RF, DS1 alone has 118 contacts and 105 Via1 (3.4 mA and 3.8 mA at 0.403 A), DS2 alone 168 contacts and 155 Via1 (3.2 mA and 3.5 mA at 0.538 A), and each reaches the pin through 1.76 um2 of the strap (0.31 A/um2 at 0.538 A). These one-device figures come from scratch copies of the GDS on commit 49c8050 with the other row's contacts removed, read by the same script.
 
 The parent's wiring must carry the same current to each pin. The last column gives the least width on the pin's layer and on TopMetal1 at 0.36 A/um2, and a via stack down to a pin needs as many cuts per level as the table's least, at 18.5 mA each (80 for 1.48 A). The tank inductors LT1 and LT2 and the wide top's line inductors are lumped models and are not drawn, so their wiring, which carries DP1's and DN1's whole current, belongs to the parent. esd_tanks' own wiring carries only CT's share, at most 5.8 mA for CT1 and 5.3 mA for CT2 (doc/hbm.rst), on 2 um of Metal5. The cells' layout figures are read at the typical thickness, and no electromigration or thermal model of a pulse is applied beyond the kit diode's rating. doc/notes/esd-current-path.rst gives the failing case and the fix.
 
