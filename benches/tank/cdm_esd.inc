@@ -1,6 +1,7 @@
 * A 1 ps step holds the discharge's 40 ps edge. At the default abstol and vntol the MOS junctions far past IMAX
-* stalled the step between 30 and 400 ps.
-.option reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-13 itl4=200
+* stalled the step between 30 and 400 ps. With 200 Newton iterations a time point, the tank top without its
+* CDM pair stopped at 0.41 ns at ss_cold, the time step cut to 1e-24 s; 1000 let it finish.
+.option reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-13 itl4=1000
 .control
 save v(rfin) v(vdd) v(vss) v(xdut.gate) v(xdut.src) l.xdut.xlg.lser#branch l.xcdm.lpath#branch
 save v(xdut.xesd.ap) v(xdut.xesd.kn) l.xdut.xesd.xlt1.lser#branch l.xdut.xesd.xlt2.lser#branch
