@@ -68,7 +68,7 @@ Beyond the specification, the project holds a 2 kV human-body-model discharge (1
 
 With the CDM pair on its pad, the tank top's pad reaches at most 7.53 V (PS at ss_hot) where it reached 17.5 to 20.2 V before, and the wide top's 5.98 V. The pad is printed but not bound, because the kit's MOS junctions have no breakdown or snapback and turn linear above IMAX. The idle gate-tied diode's oxide sees its drain, 7.53 V on the tank top and 5.98 V on the wide top, which no run can judge against silicon, and signoff/pending keeps that open (see the datasheet).
 
-A 500 V charged-device discharge runs in both polarities at every corner on both tops (benches/cdm_source.spice, doc/cdm.rst from `make cdm` on commit b3d60de). The die's 6.8 pF to the field plate is split between the rails, and RFIN is touched. The own rows hold M1's gate to source and VDD to VSS to 4.5 V and every MIM to 15 V.
+A 500 V charged-device discharge runs in both polarities at every corner on both tops (benches/cdm_source.spice, doc/cdm.rst from `make cdm` on commit dcd81ff). The die's 6.8 pF to the field plate is split between the rails, and RFIN is touched. The own rows hold M1's gate to source and VDD to VSS to 4.5 V and every MIM to 15 V.
 
 | own row, 500 V CDM | tank, worst | wide, worst | limit |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 lerret-tank is the 2.45 GHz low-noise amplifier input of a low-power transceiver on IHP SG13G2, with its ESD protection. A parallel LC tank sits between the RF pad and each ESD diode (the LCD structure of Ker and Hsiao, "Impedance-Isolation Technique for ESD Protection Design in RF Integrated Circuits", Section 3), so the diodes' junction capacitance is largely hidden from the input match. The diodes are the drain junctions of gate-tied sg13_lv transistors, an RC-triggered rail clamp carries the current between the rails, and an inductively degenerated cascode on the kit's RF transistor model amplifies. A mirror from a 100 uA reference biases M1 through an rhigh resistor, two trim pins set the mirror ratio, and EN powers the IP down. A second top, lerret_wide, puts a distributed ESD line in place of the tanks (see Wide top) and keeps every other block.
 
-Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. `.ci/run` on a clean clone of commit 200eb22, with that change, ended SIGNOFF PASS on every configuration and printed every row of both performance tables as they are given here, except the disabled current and the rows over mismatch samples. The clamp's M4 was then widened to 30 um and its C2 halved (doc/notes/clamp-hold-crossing.rst). That moved the disabled current and, through the new device order, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH -D variant=TOP` on commit b3d60de (power at all five corners with its 16 samples, rf at tt with its 16 samples), and by at most 0.01 V the 2 kV and CDM records, which are given from `make hbm` and `make cdm` on that commit. The zap and function benches on that commit, at all five corners on both tops, print the figures that the tables give. Figures without a top name are the tank top's.
+Every figure below says whether it comes from the extracted layout, the schematic or the behavioural model, and names its run. "Extracted" means that every leaf cell in the bench is simulated from its extracted layout, with lna_core's RF transistors merged back into multi-finger devices (see Open items). The main run is `.ci/run` on a clean clone of commit c09f1c6, which runs `signoff run signoff/lerret.toml -D variant=TOP` for both tops at the five corners and 16 mismatch samples, and both end SIGNOFF PASS. `.ci/run` on a clean clone of commit 81d3c33, after the trim steps were halved, ended SIGNOFF PASS on every configuration and printed the same figures in both tops' performance tables except the rows over mismatch samples, which are given from that run. Other figures of the main run were not compared with it. The rail clamp's trigger was then shortened and its M4 widened (doc/notes/clamp-ramp-hot-crossing.rst). That moved the zap rows, the disabled current and, through the added devices, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH --corner CORNER -D variant=TOP` on commit 920f8ab (zap, power and function at all five corners, rf at tt with its 16 samples), where the other figures of those runs that the tables give read the same. `.ci/run` on a clean clone of commit 200eb22, with that change, ended SIGNOFF PASS on every configuration and printed every row of both performance tables as they are given here, except the disabled current and the rows over mismatch samples. The clamp's M4 was then widened to 30 um and its C2 halved (doc/notes/clamp-hold-crossing.rst). That moved the disabled current and, through the new device order, the mismatch draws, which are given from `signoff sim signoff/lerret.toml BENCH -D variant=TOP` on commit b3d60de (power at all five corners with its 16 samples, rf at tt with its 16 samples), and by at most 0.01 V the 2 kV and CDM records, which are given from `make hbm` on that commit and `make cdm` on commit dcd81ff, which lets the CDM decks take more Newton iterations (doc/notes/cdm-fault-timestep.rst). The zap and function benches on that commit, at all five corners on both tops, print the figures that the tables give. Figures without a top name are the tank top's.
 
 ## Pins
 
@@ -180,7 +180,7 @@ The rail clamp must move one rail's share of the charge within about 100 ps. C3,
 | idle diode's oxide | 17.62 V (DP1), ff_hot | 35.42 V (the pad's DS2), ss_hot | printed only |
 | current per um | 48.3 mA/um, CDM pair, bound | 175 mA/um, the pad's DS1 | printed only |
 
-These come from doc/cdm.rst (`make cdm` on commit b3d60de, extracted), which tables both polarities at every corner. On the wide top the half section on the pad takes the discharge, 3.5 A, and its IMAX-limited model puts the pad at 34 V. The rows hold there, with 0.10 V to spare at ss_hot in M1's gate to source, but its drain current is far beyond any rating of the kit, and the wide top has no CDM pair. The kit's 4 kV cells also carry about 12 mA per anode contact at the CDM peak, twice the 2 kV diode's HBM figure that the layout is held to, and the kit gives no rating for a 1 ns pulse. Both stay open in signoff/pending.
+These come from doc/cdm.rst (`make cdm` on commit dcd81ff, extracted), which tables both polarities at every corner. On the wide top the half section on the pad takes the discharge, 3.5 A, and its IMAX-limited model puts the pad at 34 V. The rows hold there, with 0.10 V to spare at ss_hot in M1's gate to source, but its drain current is far beyond any rating of the kit, and the wide top has no CDM pair. The kit's 4 kV cells also carry about 12 mA per anode contact at the CDM peak, twice the 2 kV diode's HBM figure that the layout is held to, and the kit gives no rating for a 1 ns pulse. Both stay open in signoff/pending.
 
 ### Three ESD networks
 
